@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# Makefile          Bazlow build, benches and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= ss
+JOBS    ?= 8
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF := $(filter-out %.limits.toml,$(CONFIGS))
+
+export TMPDIR := /tmp
+
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BENCH_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
+
+.PHONY: all synth assign assign-update benches benches-update macro snm test check signoff clean
+
+all: synth assign benches
+
+# ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+synth: build/synth/controller.sp
+
+build/synth/controller.json: rtl/controller.sv synth/controller.tcl
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c synth/controller.tcl
+
+build/synth/controller.sp: build/synth/controller.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py --json build/synth/controller.json \
+		--library $(KIT_SPICE) --output build/synth/controller.sp --extra $(BENCH_CELLS)
+
+# ------------------------------------------------------------------------------
+# Assignment search
+# ------------------------------------------------------------------------------
+
+assign: build/synth/controller.sp
+	$(PYTHON) -m bazlow.assign --jobs $(JOBS) --out build/assign
+
+assign-update: assign
+	cp build/assign/generated/* generated/
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+benches:
+	mkdir -p build/benches
+	$(PYTHON) -m bazlow.macro_deck build/benches/macro.sp
+	$(PYTHON) -m bazlow.leak_deck build/benches/leak.sp
+
+benches-update: benches
+	cp build/benches/macro.sp build/benches/leak.sp benches/
+
+# ------------------------------------------------------------------------------
+# Single benches
+# ------------------------------------------------------------------------------
+
+macro: synth
+	signoff sim signoff/bazlow.toml macro --corner $(CORNER)
+
+snm:
+	$(PYTHON) -m bazlow.snm report --corner $(CORNER) --vdd 1.62 --vdd 1.35 --folder build/snm/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+signoff:
+	status=0; for config in $(SIGNOFF); do signoff run $$config || status=1; done; exit $$status
+
+check: all test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,221 @@
+# ------------------------------------------------------------------------------
+# offset.py          sense-amplifier input offset by Monte Carlo
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import statistics
+import sys
+from pathlib import Path
+
+from bazlow import spice
+
+CELL = spice.ROOT / "cells" / "sense_amp.sp"
+STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
+                  / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
+
+COUNT    = 32         # instances, each its own mismatch draw
+SEED     = 1301
+SPAN     = 0.064      # V, search range is -SPAN to +SPAN
+STEPS    = 10         # bisection steps after the two end checks
+BITLINE  = 30e-15     # F, bitline estimate on each input
+SOURCE   = 1e6        # ohm, keeps the inputs floating through one decision
+SAE_AT   = 0.2e-9     # s, sense enable edge at the buffer input
+SAMPLE   = 2.9e-9     # s, Q read just before the end of each run
+STOP     = 3.0e-9
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0):
+    """Offset deck: two end checks, then a bisection per instance by alter."""
+    if count < 2:
+        raise ValueError("at least two instances are needed for a sigma")
+    vdd = float(entry["vdd"])
+    lines = [
+        "* sense amplifier offset, %s, %g C, %g V, %d instances"
+        % (entry["process"], entry["temp"], vdd, count),
+        spice.header(entry, mismatch=True),
+        ".option seed=%d" % seed,
+        ".include %s" % STANDARD_CELLS,
+        ".include %s" % CELL,
+        "",
+        "vdd  vdd  0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        "vcm  cm   0 {vdd}",
+        "vsae sae_in 0 pwl(0 0 %g 0 %g {vdd})" % (SAE_AT, SAE_AT + 50e-12),
+        "xsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_8",
+    ]
+
+    # Instances
+    # Each input is a bitline capacitance fed from its level source through a
+    # large resistor, so the line floats and takes its own kickback.
+    for i in range(count):
+        lines += [
+            "vp%d sp%d cm dc 0" % (i, i),
+            "vn%d sn%d cm dc 0" % (i, i),
+            "rp%d sp%d bl%d %g" % (i, i, i, SOURCE),
+            "rn%d sn%d blb%d %g" % (i, i, i, SOURCE),
+            "cp%d bl%d 0 %g" % (i, i, BITLINE),
+            "cn%d blb%d 0 %g" % (i, i, BITLINE),
+            "xsa%d sae bl%d blb%d q%d vdd 0 sense_amp" % (i, i, i, i),
+            "xld%d q%d 0 0 vdrv vdrv ld%d sky130_fd_sc_hd__buf_1" % (i, i, i),
+            ".ic v(q%d)=%g v(xsa%d.qb)=%g" % (i, vdd * prior, i, vdd * (1 - prior)),
+        ]
+
+    # Search state
+    # Every vector is created before the first run, so that it lives in the
+    # constant plot and keeps its value from one transient to the next.
+    control = [".control", "set num_threads=1",
+               "save sae " + " ".join("q%d" % i for i in range(count))]
+    for i in range(count):
+        control.append("let low%d = %g" % (i, -span))
+        control.append("let high%d = %g" % (i, span))
+        control.append("let mid%d = 0" % i)
+        control.append("let up%d = 0" % i)
+        control.append("let down%d = 0" % i)
+        control.append("let bit%d = 0" % i)
+
+    # End checks
+    for k, level in enumerate((-span, span)):
+        for i in range(count):
+            control.append("alter vp%d dc = %g" % (i, level / 2))
+            control.append("alter vn%d dc = %g" % (i, -level / 2))
+        control.append("tran 10p %g" % STOP)
+        for i in range(count):
+            control.append("meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE))
+
+    # Bisection
+    for k in range(2, steps + 2):
+        for i in range(count):
+            control += [
+                "let mid%d = (low%d + high%d)/2" % (i, i, i),
+                "let up%d = mid%d/2" % (i, i),
+                "let down%d = -mid%d/2" % (i, i),
+                "alter vp%d dc = $&up%d" % (i, i),
+                "alter vn%d dc = $&down%d" % (i, i),
+                'echo "level_%d_%d = $&mid%d"' % (i, k, i),
+            ]
+        control.append("tran 10p %g" % STOP)
+        for i in range(count):
+            control += [
+                "meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE),
+                "let bit%d = q_%d_%d gt %g" % (i, i, k, vdd / 2),
+                "let high%d = bit%d*mid%d + (1 - bit%d)*high%d" % (i, i, i, i, i),
+                "let low%d = bit%d*low%d + (1 - bit%d)*mid%d" % (i, i, i, i, i),
+            ]
+    control += [".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def decision(record, instance, step, vdd):
+    key = "q_%d_%d" % (instance, step)
+    if key not in record:
+        raise ValueError("record has no %s" % key)
+    value = record[key]
+    if not math.isfinite(value) or value < -0.2 * vdd or value > 1.2 * vdd:
+        raise ValueError("%s = %r is not a logic level at %g V" % (key, value, vdd))
+    return 1 if value > vdd / 2 else 0
+
+
+def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS):
+    """Each instance's offset in V, replayed from the decisions the deck printed."""
+    offsets = []
+    for i in range(count):
+        if decision(record, i, 0, vdd) != 0 or decision(record, i, 1, vdd) != 1:
+            raise ValueError("instance %d does not flip inside +-%g mV, or its "
+                             "output is inverted" % (i, span * 1e3))
+        low, high = -span, span
+        for k in range(2, steps + 2):
+            middle = (low + high) / 2
+            key = "level_%d_%d" % (i, k)
+            if key not in record:
+                raise ValueError("record has no %s" % key)
+            if not abs(record[key] - middle) <= 1e-6 + 1e-5 * abs(middle):
+                raise ValueError("%s = %r, the search expected %r"
+                                 % (key, record[key], middle))
+            if decision(record, i, k, vdd):
+                high = middle
+            else:
+                low = middle
+        offsets.append((low + high) / 2)
+    return offsets
+
+
+def summary(offsets):
+    """Mean and sample sigma, both in mV."""
+    if len(offsets) < 2:
+        raise ValueError("at least two offsets are needed for a sigma")
+    values = [1e3 * value for value in offsets]
+    return statistics.fmean(values), statistics.stdev(values)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def measure_detail(entry, folder, count=COUNT, seed=SEED):
+    """Offsets in mV with the output latch holding 0 and then 1 before each decision.
+
+    Both decks carry the same seed and the same netlist, so every instance keeps
+    its mismatch draw and only its latch history changes.
+    """
+    vdd = float(entry["vdd"])
+    runs = []
+    for prior in (0, 1):
+        text = deck(entry, count=count, seed=seed, prior=prior)
+        record = spice.run(text, folder, name="offset_prior%d" % prior)
+        runs.append(thresholds(record, vdd, count=count))
+    offsets = [500 * (low + high) for low, high in zip(*runs)]
+    steps = [1e3 * (high - low) for low, high in zip(*runs)]
+    mean, sigma = summary([value / 1e3 for value in offsets])
+    return {
+        "mean_mv": mean,
+        "sigma_mv": sigma,
+        "hysteresis_mv": statistics.fmean(steps),
+        "worst_mv": max(offsets, key=abs),
+        "offsets_mv": offsets,
+    }
+
+
+def measure(entry, folder, count=COUNT, seed=SEED):
+    """Run the offset decks in folder and return the mean and sigma in mV."""
+    result = measure_detail(entry, folder, count=count, seed=seed)
+    return result["mean_mv"], result["sigma_mv"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bazlow.offset")
+    parser.add_argument("--corner", required=True, choices=sorted(spice.corners()))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--count", type=int, default=COUNT)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--folder", required=True)
+    args = parser.parse_args(argv)
+    if args.count < COUNT:
+        parser.error("--count must be at least %d" % COUNT)
+
+    override = {}
+    if args.vdd is not None:
+        override["vdd"] = args.vdd
+    if args.temp is not None:
+        override["temp"] = args.temp
+    entry = spice.corner(args.corner, **override)
+    result = measure_detail(entry, args.folder, count=args.count, seed=args.seed)
+    print("offset_sigma_mv = %.3f" % result["sigma_mv"])
+    print("offset_mean_mv = %.3f" % result["mean_mv"])
+    print("offset_hysteresis_mv = %.3f" % result["hysteresis_mv"])
+    print("offset_worst_mv = %.3f" % result["worst_mv"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

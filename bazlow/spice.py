@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------------------
+# spice.py          kit model headers and batch ngspice runs
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bazlow.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# The hs compatibility mode keeps one copy of each binned model card instead of
+# one per instance, which cuts set-up time by about ten on the kit's models.
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name, **override):
+    entry = dict(corners()[name])
+    entry.update(override)
+    return entry
+
+
+# ------------------------------------------------------------------------------
+# Model header
+# ------------------------------------------------------------------------------
+
+def header(entry, mismatch=False):
+    process = entry["process"]
+    res = entry.get("res", "nom")
+    cap = entry.get("cap", "nom")
+    rescap = "res_%s__cap_%s" % (
+        {"nom": "typical"}.get(res, res), {"nom": "typical"}.get(cap, cap))
+    lines = [
+        ".param MC_MM_SWITCH=%d" % (1 if mismatch else 0),
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        ".include %s/continuous/parameters_fet_%s.spice" % (KIT, process),
+        ".include %s/continuous/parameters_res_%s.spice" % (KIT, res),
+        ".include %s/continuous/parameters_cap_%s.spice" % (KIT, cap),
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(".include %s/continuous/models_%s.spice" % (KIT, part))
+    lines += [
+        ".include %s/corners/%s.spice" % (KIT, process),
+        ".include %s/corners/%s/specialized_cells.spice" % (KIT, process),
+        ".include %s/rescap/%s.spice" % (KIT, rescap),
+        ".include %s/rescap/%s__lin.spice" % (KIT, rescap),
+        ".temp %g" % entry["temp"],
+        ".param vdd=%g" % entry["vdd"],
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log = folder / (name + ".log")
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", path.name], cwd=folder,
+                               stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|failed!", text, re.M):
+        raise RuntimeError("ngspice failed on %s, see %s" % (path, log))
+    return figures(text)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found

@@ -1,0 +1,101 @@
+// ------------------------------------------------------------------------------
+// controller.sv          access timing, input latches and sense delay
+// ------------------------------------------------------------------------------
+
+module controller #(
+    parameter int FAST_STAGES = 5,
+    parameter int LOW_STAGES  = 5
+) (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CE,
+    input  logic        WE,
+    input  logic        FAST,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [3:0]  A_L,
+    output logic [15:0] D_L,
+    output logic        PCH_N,
+    output logic        WL_EN,
+    output logic        WDE,
+    output logic        SAE
+);
+
+    if (FAST_STAGES < 1 || LOW_STAGES < 1)
+        $error("controller: each tap needs at least one stage");
+
+    // Both taps share one chain, which is as long as the later tap.
+    localparam int STAGES = FAST_STAGES > LOW_STAGES ? FAST_STAGES : LOW_STAGES;
+
+    logic [STAGES:0]     chain;
+    logic                tap;
+    logic                gate_n;
+    logic                ce_l, we_l, rst_l;
+    logic                enable, read, write;
+    logic                hold_n;
+    logic                pch, wde_n, sae_n;
+
+    // ------------------------------------------------------------------------
+    // Sense delay chain and mode tap
+    // ------------------------------------------------------------------------
+
+    assign chain[0] = CLK;
+
+    for (genvar i = 0; i < STAGES; i++) begin : delay
+        sky130_fd_sc_hd__dlygate4sd1_1 stage (.A(chain[i]), .X(chain[i+1]));
+    end
+
+    sky130_fd_sc_hd__mux2_1 tap_mux (
+        .A0(chain[LOW_STAGES]), .A1(chain[FAST_STAGES]), .S(FAST), .X(tap)
+    );
+
+    // ------------------------------------------------------------------------
+    // Input latches
+    // ------------------------------------------------------------------------
+
+    // The latches close on CLK rising but reopen only when the tap falls, well
+    // after CLK falls, so that inputs changed during the high phase never reach
+    // the write drivers or a predecoder before every enable is low.
+    sky130_fd_sc_hd__or2_4 gate_drive (.A(CLK), .B(tap), .X(gate_n));
+
+    for (genvar i = 0; i < 4; i++) begin : address
+        sky130_fd_sc_hd__dlxtn_1 latch (.D(A[i]), .GATE_N(gate_n), .Q(A_L[i]));
+    end
+
+    for (genvar i = 0; i < 16; i++) begin : data
+        sky130_fd_sc_hd__dlxtn_1 latch (.D(D[i]), .GATE_N(gate_n), .Q(D_L[i]));
+    end
+
+    sky130_fd_sc_hd__dlxtn_1 ce_latch    (.D(CE),    .GATE_N(gate_n), .Q(ce_l));
+    sky130_fd_sc_hd__dlxtn_1 we_latch    (.D(WE),    .GATE_N(gate_n), .Q(we_l));
+
+    // Reset asserts at once through RST_N but releases only at a CLK rising
+    // edge through its latch, so a release in the high phase starts no access.
+    sky130_fd_sc_hd__dlxtn_1 reset_latch (.D(RST_N), .GATE_N(gate_n), .Q(rst_l));
+
+    // ------------------------------------------------------------------------
+    // Access decode
+    // ------------------------------------------------------------------------
+
+    assign enable = ce_l & rst_l & RST_N;
+    assign read   = enable & ~we_l;
+    assign write  = enable & we_l;
+
+    // ------------------------------------------------------------------------
+    // Strobes
+    // ------------------------------------------------------------------------
+
+    sky130_fd_sc_hd__nand2_8 pch_gate  (.A(CLK), .B(enable), .Y(pch));
+    sky130_fd_sc_hd__inv_16  pch_drive (.A(pch), .Y(PCH_N));
+
+    // A read closes the wordline as the tap fires the sense amplifier.
+    sky130_fd_sc_hd__nand2_1 wl_stop  (.A(tap), .B(read), .Y(hold_n));
+    sky130_fd_sc_hd__and3_1  wl_drive (.A(hold_n), .B(enable), .C(CLK), .X(WL_EN));
+
+    sky130_fd_sc_hd__nand2_1 wde_gate  (.A(CLK), .B(write), .Y(wde_n));
+    sky130_fd_sc_hd__inv_6   wde_drive (.A(wde_n), .Y(WDE));
+
+    sky130_fd_sc_hd__nand3_2 sae_gate  (.A(CLK), .B(tap), .C(read), .Y(sae_n));
+    sky130_fd_sc_hd__inv_8   sae_drive (.A(sae_n), .Y(SAE));
+
+endmodule
