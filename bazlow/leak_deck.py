@@ -105,6 +105,10 @@ def deck():
     lines += [""] + single_cells() + [""]
     lines += ["* every cell holds the checkerboard"]
     lines += array_ic("xhybrid") + array_ic("xlvt")
+    lines += ["* output latches hold 0"]
+    for column in range(COLUMNS):
+        lines.append(".ic v(q%d)=0 v(xhybrid.xcol%d.xsense.qb)={vdd}" % (column, column))
+        lines.append(".ic v(q_lvt%d)=0 v(xlvt.xcol%d.xsense.qb)={vdd}" % (column, column))
     lines += [
         "",
         ".tran 1n %dn" % STOP_NS,

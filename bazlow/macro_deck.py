@@ -12,9 +12,8 @@ LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
           "halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
           "precharge", "write_driver", "sense_amp", "row_decoder"]
 
-# Output latch of the sense amplifier: node that follows Q, and its complement
-LATCH_TRUE = "q"
-LATCH_COMPLEMENT = "qn"
+# Complement node of the sense amplifier's output latch
+LATCH_COMPLEMENT = "qb"
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__buf_1"
@@ -156,13 +155,13 @@ def deck():
     for column in range(COLUMNS):
         bit = (start >> column) & 1
         latch = "xmacro.xarray.xcol%d.xsense" % column
-        lines.append(".ic v(%s.%s)=%s v(%s.%s)=%s" % (
-            latch, LATCH_TRUE, "{vdd}" if bit else "0",
+        lines.append(".ic v(q%d)=%s v(%s.%s)=%s" % (
+            column, "{vdd}" if bit else "0",
             latch, LATCH_COMPLEMENT, "0" if bit else "{vdd}"))
     saved = " ".join(["v(clk)"] + ["v(q%d)" % bit for bit in range(16)] + ["i(vmacro)"])
     lines += [
         "",
-        ".tran 20p {tstop}",
+        ".tran 20p {tstop} 0 200p",
         "",
         ".control",
         "set num_threads=1",
