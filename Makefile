@@ -73,9 +73,10 @@ test:
 signoff:
 	status=0; for config in $(SIGNOFF); do signoff run $$config || status=1; done; exit $$status
 
-check: all test signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# The open items are printed whatever the verdict, so that CI shows them.
+check: all test
+	@status=0; for config in $(SIGNOFF); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -31,20 +31,29 @@ RESTORE_BAND = 0.05
 # Schedule in ns. The write window is the low-mode budget, so a write slower
 # than that shows up as unsettled rather than as a missing edge.
 EDGE           = 0.1
+MAX_STEP       = 0.05
 START          = 4.0
 LEAD           = 0.3
 WRITE_WINDOW   = 18.0
+READ_SENSE     = 0.5
 READ_WINDOW    = 8.0
+STEP_SETTLE    = 0.5
 RESTORE_WINDOW = 10.0
-PROBE_SENSE    = 6.0
-PULSE          = 0.2
 STANDBY_WINDOW = 10.0
 
-# Initial cell data, then the writes and the reads as (row, bit). Row 0 is read
-# after it is written, so the second read also proves the first write.
+# A cell on a full wordline passes 25 mV of split within a few ps at every
+# corner, so no wordline pulse can hold the split there. The sense phases
+# instead step one bitline down through a small coupling capacitor driven by a
+# kit buffer, with the wordlines closed, and the probe run scales it to SPLIT.
+PROBE_COUPLING = 0.4e-15
+
+# Initial cell data, the writes and cell reads as (row, bit), and the data of
+# the sense steps. Row 0 is read after it is written, so the second read also
+# proves the first write. Q starts at 1 and every read and sense step moves it.
 STORED = {0: 0, 1: 0, 2: 1}
 WRITES = [(0, 1), (2, 0)]
 READS  = [(1, 0), (0, 1)]
+SENSES = [0, 1]
 ACTIVE = sorted(STORED)
 
 # Budgets in ns, fast mode at 1.62 V and above, low mode below
@@ -62,16 +71,14 @@ def mode_of(vdd):
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule(sense):
-    """Source edges in ns for one column, and the phase windows to measure.
-
-    sense[k] is the time from the wordline source rising to the SAE source
-    rising in read k. The wordline closes as SAE rises, as in the macro, but
-    stays open for at least PULSE.
-    """
-    edges = {name: [] for name in ["pch_n", "wde", "d", "sae"] + ["wl%d" % row for row in ACTIVE]}
+def schedule():
+    """Source edges in ns for one column, and the phase windows to measure."""
+    signals = ["pch_n", "wde", "d", "sae", "step_bl", "step_blb"] + ["wl%d" % row for row in ACTIVE]
+    edges = {name: [] for name in signals}
     phases = []
     now = START
+
+    # Writes
     for row, bit in WRITES:
         edges["d"].append((now, bit))
         edges["pch_n"].append((now, 1))
@@ -85,13 +92,13 @@ def schedule(sense):
         phases.append(("write", row, bit, now, close))
         phases.append(("restore_write", row, bit, restore, restore + RESTORE_WINDOW))
         now = restore + RESTORE_WINDOW
-    for (row, bit), delay in zip(READS, sense):
-        if not EDGE - LEAD < delay < READ_WINDOW - LEAD:
-            raise ValueError("sense delay %g ns is outside the read window" % delay)
+
+    # Cell reads, the wordline closing as SAE rises
+    for row, bit in READS:
         edges["pch_n"].append((now, 1))
         edges["wl%d" % row].append((now + LEAD, 1))
-        edges["wl%d" % row].append((now + LEAD + max(delay, PULSE), 0))
-        edges["sae"].append((now + LEAD + delay, 1))
+        edges["wl%d" % row].append((now + LEAD + READ_SENSE, 0))
+        edges["sae"].append((now + LEAD + READ_SENSE, 1))
         close = now + LEAD + READ_WINDOW
         edges["sae"].append((close, 0))
         edges["pch_n"].append((close + LEAD, 0))
@@ -99,17 +106,49 @@ def schedule(sense):
         phases.append(("read", row, bit, now, restore))
         phases.append(("restore_read", row, bit, restore, restore + RESTORE_WINDOW))
         now = restore + RESTORE_WINDOW
+
+    # Sense steps, the low line stepped down with every wordline closed
+    for bit in SENSES:
+        step = "step_blb" if bit else "step_bl"
+        edges["pch_n"].append((now, 1))
+        edges[step].append((now + LEAD, 0))
+        edges["sae"].append((now + LEAD + STEP_SETTLE, 1))
+        close = now + LEAD + READ_WINDOW
+        edges["sae"].append((close, 0))
+        edges["pch_n"].append((close + LEAD, 0))
+        edges[step].append((close + LEAD + 1.0, 1))
+        restore = close + LEAD
+        phases.append(("sense", None, bit, now, restore))
+        now = restore + RESTORE_WINDOW
     return edges, phases, now + STANDBY_WINDOW
 
 
-def pwl(name, node, edges, vdd):
-    level = 0
-    points = ["0 0"]
+def initial(signal):
+    return 1 if signal.startswith("step_") else 0
+
+
+def pwl(name, node, edges, vdd, level=0):
+    points = ["0 %g" % (level * vdd)]
     for at, new in sorted(edges):
         points.append("%.4fn %g" % (at, level * vdd))
         points.append("%.4fn %g" % (at + EDGE, new * vdd))
         level = new
     return "v%s %s 0 pwl(%s)" % (name, node, " ".join(points))
+
+
+def coupled(name, config, coupling):
+    """The generated column with the two bench coupling capacitors added."""
+    text = netlist.column(name, [config] * ROWS)
+    head, rest = text.split("\n", 1)
+    body, tail = rest.rsplit(".ends", 1)
+    return "\n".join([
+        head + " STEP_BL STEP_BLB",
+        body.rstrip(),
+        "* bench coupling for the sense steps",
+        "cstep_bl  STEP_BL  BL  %g" % coupling[0],
+        "cstep_blb STEP_BLB BLB %g" % coupling[1],
+        ".ends" + tail.rstrip(),
+    ])
 
 
 # ------------------------------------------------------------------------------
@@ -138,10 +177,13 @@ def vectors(configs=CONFIGS):
     return saved
 
 
-def deck(entry, sense, name="blocks", configs=CONFIGS):
-    """One column per configuration, then two standby fixtures, one per data value."""
+def deck(entry, coupling, name="blocks", configs=CONFIGS):
+    """One column per configuration, then two standby fixtures, one per data value.
+
+    coupling[k] holds the BL and BLB step capacitors of column k, in F.
+    """
     vdd = float(entry["vdd"])
-    edges, _, stop = schedule(sense[0])
+    edges, _, stop = schedule()
     lines = [
         "Bazlow periphery blocks, %s, %g C, %g V" % (entry["process"], entry["temp"], vdd),
         spice.header(entry),
@@ -158,17 +200,18 @@ def deck(entry, sense, name="blocks", configs=CONFIGS):
 
     # Columns
     for index, config in enumerate(configs):
-        edges, _, _ = schedule(sense[index])
         lines.append("* column %d, all %s" % (index, config))
-        lines.append(netlist.column("column_%s" % config, [config] * ROWS).rstrip())
+        lines.append(coupled("column_%s" % config, config, coupling[index]))
         for signal, signal_edges in sorted(edges.items()):
             source = "%s_%d_src" % (signal, index)
-            lines.append(pwl("%s_%d" % (signal, index), source, signal_edges, vdd))
+            lines.append(pwl("%s_%d" % (signal, index), source, signal_edges, vdd,
+                             initial(signal)))
             lines.append("xdrive_%s_%d %s 0 0 vdrv vdrv %s_%d %s"
                          % (signal, index, source, signal, index, DRIVER))
         word = " ".join("wl%d_%d" % (row, index) if row in ACTIVE else "0" for row in range(ROWS))
-        lines.append("xcol%d %s pch_n_%d wde_%d sae_%d d_%d q_%d vcell vpre vdd 0 column_%s"
-                     % (index, word, index, index, index, index, index, config))
+        lines.append("xcol%d %s pch_n_%d wde_%d sae_%d d_%d q_%d vcell vpre vdd 0 "
+                     "step_bl_%d step_blb_%d column_%s"
+                     % (index, word, index, index, index, index, index, index, index, config))
         lines.append("xload%d q_%d 0 0 vdrv vdrv load%d %s" % (index, index, index, LOAD))
         for row in range(ROWS):
             bit = STORED.get(row, row % 2)
@@ -207,7 +250,7 @@ def deck(entry, sense, name="blocks", configs=CONFIGS):
     saved = [expression for _, expression in vectors(configs)]
     lines += [
         "",
-        ".tran 10p %gn 0 50p" % stop,
+        ".tran 10p %gn 0 %gn" % (stop, MAX_STEP),
         ".control",
         "set num_threads=1",
         "save %s" % " ".join(saved),
@@ -269,12 +312,6 @@ def sense_time(time, sae, q, bl, blb, bit, vdd, after, before):
     return end - start, split(time, bl, blb, bit, start)
 
 
-def split_reached(time, bl, blb, bit, after, before):
-    """Time at which the split toward the bit first reaches SPLIT, in s."""
-    sign = 1 if bit else -1
-    return waves.first_crossing(time, sign * (bl - blb), SPLIT, True, after, before)
-
-
 def off_gate(time, wde, gates, vdd, windows):
     """Highest bitline pull-down gate voltage while WDE is below 10 % of VDD."""
     highest = None
@@ -318,73 +355,79 @@ def load(path, configs=CONFIGS):
     return time, {key: table[:, index] for index, key in enumerate(keys)}
 
 
-def sense_delays(path, vdd, sense, configs=CONFIGS):
-    """Sense delays for a second run, placing SAE where the split reaches SPLIT.
-
-    At fast corners the split passes SPLIT while the wordline is still rising,
-    so SAE may rise before the wordline source does.
-    """
+def couplings(path, vdd, coupling, configs=CONFIGS):
+    """Step capacitors for a second run, scaled from the probe's split to SPLIT."""
     time, wave = load(path, configs)
+    _, phases, _ = schedule()
     result = []
     for index, config in enumerate(configs):
-        _, phases, _ = schedule(sense[index])
-        reads = [phase for phase in phases if phase[0] == "read"]
-        delays = []
-        for (_, row, bit, after, before), delay in zip(reads, sense[index]):
-            reach = split_reached(time, wave["%s.bl" % config], wave["%s.blb" % config],
-                                  bit, after * 1e-9, before * 1e-9)
+        scaled = list(coupling[index])
+        for kind, _, bit, after, before in phases:
+            if kind != "sense":
+                continue
             fired = waves.first_crossing(time, wave["%s.sae" % config], vdd / 2, True,
                                          after * 1e-9, before * 1e-9)
-            delays.append(max(delay + (reach - fired) * 1e9, 2 * EDGE - LEAD))
-        result.append(delays)
+            level = split(time, wave["%s.bl" % config], wave["%s.blb" % config], bit, fired)
+            if not 0.1 * SPLIT < level < 20 * SPLIT:
+                raise waves.RunError("probe split of %.4g V in column %s is out of range"
+                                     % (level, config))
+            scaled[1 if bit else 0] *= SPLIT / level
+        result.append(tuple(scaled))
     return result
 
 
-def measure(path, vdd, sense, configs=CONFIGS):
-    """Figures of one run, times in ns, split in mV and currents in nA."""
+def measure(path, vdd, configs=CONFIGS):
+    """Figures of one run, times in ns, splits in mV and currents in nA."""
     time, wave = load(path, configs)
-    writes, settles, restores_write, restores_read, senses, splits = {}, {}, {}, {}, {}, []
-    gates = []
-    for index, config in enumerate(configs):
-        _, phases, stop = schedule(sense[index])
+    _, phases, stop = schedule()
+    writes, settles, restores_write, restores_read = {}, {}, {}, {}
+    reads, read_splits, senses, sense_splits, gates = {}, [], {}, [], []
+    for config in configs:
         series = {key.split(".", 1)[1]: value for key, value in wave.items()
                   if key.startswith(config + ".")}
-        read_windows = []
+        quiet = []
         for kind, row, bit, after, before in phases:
             after, before = after * 1e-9, before * 1e-9
-            label = "%s_row%d" % (config, row)
+            label = "%s_%s_%d" % (config, row, bit)
             if kind == "write":
                 cross, settle = write_time(time, series["wde"], series["cell%d.q" % row],
                                            series["cell%d.qb" % row], bit, vdd, after, before)
                 writes[label] = cross
                 settles[label] = settle
-            elif kind == "read":
-                delay, level = sense_time(time, series["sae"], series["q"], series["bl"],
-                                          series["blb"], bit, vdd, after, before)
-                senses["%s_%d" % (config, bit)] = delay
-                splits.append(level)
-                read_windows.append((after, before))
-            else:
-                lines = (time, series["pch_n"], series["bl"], series["blb"], vdd, after, before)
+                continue
+            if kind.startswith("restore"):
                 target = restores_write if kind == "restore_write" else restores_read
-                target[label] = restore_time(*lines)
+                target[label] = restore_time(time, series["pch_n"], series["bl"],
+                                             series["blb"], vdd, after, before)
+                continue
+            delay, level = sense_time(time, series["sae"], series["q"], series["bl"],
+                                      series["blb"], bit, vdd, after, before)
+            if kind == "read":
+                reads[label] = delay
+                read_splits.append(level)
+            else:
+                senses[label] = delay
+                sense_splits.append(level)
+            quiet.append((after, before))
         gates.append(off_gate(time, series["wde"], [series["go_bl"], series["go_blb"]],
-                              vdd, read_windows))
+                              vdd, quiet))
 
     found = {}
     for config in configs:
-        found["write_%s_ns" % config] = 1e9 * max(value for key, value in writes.items()
-                                                  if key.startswith(config + "_"))
+        found["write_%s_ns" % config] = 1e9 * worst(
+            {key: value for key, value in writes.items() if key.startswith(config + "_")})[0]
     found["write_ns"] = 1e9 * worst(writes)[0]
     found["write_settle_ns"] = 1e9 * worst(settles)[0]
     found["precharge_write_ns"] = 1e9 * worst(restores_write)[0]
     found["precharge_read_ns"] = 1e9 * worst(restores_read)[0]
+    found["read_sense_ns"] = 1e9 * worst(reads)[0]
+    found["read_split_min_mv"] = 1e3 * min(read_splits)
     for bit in (0, 1):
-        found["sense_%d_ns" % bit] = 1e9 * max(value for key, value in senses.items()
-                                               if key.endswith("_%d" % bit))
+        found["sense_%d_ns" % bit] = 1e9 * worst(
+            {key: value for key, value in senses.items() if key.endswith("_%d" % bit)})[0]
     found["sense_ns"] = 1e9 * worst(senses)[0]
-    found["sense_split_min_mv"] = 1e3 * min(splits)
-    found["sense_split_max_mv"] = 1e3 * max(splits)
+    found["sense_split_min_mv"] = 1e3 * min(sense_splits)
+    found["sense_split_max_mv"] = 1e3 * max(sense_splits)
     found["write_off_gate_mv"] = 1e3 * max(gates)
 
     after, before = (stop - STANDBY_WINDOW) * 1e-9, stop * 1e-9
@@ -411,13 +454,13 @@ def verdicts(found, vdd):
 # ------------------------------------------------------------------------------
 
 def run(entry, folder):
-    """Probe run to place SAE at the split, then the measured run."""
+    """Probe run to size the sense steps, then the measured run."""
     vdd = float(entry["vdd"])
-    probe = [[PROBE_SENSE] * len(READS) for _ in CONFIGS]
+    probe = [(PROBE_COUPLING, PROBE_COUPLING) for _ in CONFIGS]
     spice.run(deck(entry, probe, "probe"), folder, "probe")
-    sense = sense_delays(Path(folder) / "probe.data", vdd, probe)
-    spice.run(deck(entry, sense, "blocks"), folder, "blocks")
-    found = measure(Path(folder) / "blocks.data", vdd, sense)
+    coupling = couplings(Path(folder) / "probe.data", vdd, probe)
+    spice.run(deck(entry, coupling, "blocks"), folder, "blocks")
+    found = measure(Path(folder) / "blocks.data", vdd)
     found.update(verdicts(found, vdd))
     return found
 

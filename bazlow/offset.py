@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -25,12 +26,36 @@ SAE_AT   = 0.2e-9     # s, sense enable edge at the buffer input
 SAMPLE   = 2.9e-9     # s, Q read just before the end of each run
 STOP     = 3.0e-9
 
+SEED_LINE   = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.M | re.I)
+SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
+
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0):
+def models(entry, seed, header=None):
+    """Model lines with mismatch, from the kit or from a given header text.
+
+    A given header keeps its own seed. The seed argument is added only where
+    the header sets none, so that the draws follow the run that supplied it.
+    """
+    if header is None:
+        return spice.header(entry, mismatch=True) + ".option seed=%d\n" % seed
+    if not re.search(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*1\b", header, re.M | re.I):
+        raise ValueError("the header does not switch mismatch on")
+    supply = SUPPLY_LINE.search(header)
+    if supply and abs(float(supply.group(1)) - float(entry["vdd"])) > 1e-6:
+        raise ValueError("the header sets vdd = %s, the corner %g V"
+                         % (supply.group(1), float(entry["vdd"])))
+    text = header if header.endswith("\n") else header + "\n"
+    if not SEED_LINE.search(text):
+        text += ".option seed=%d\n" % seed
+    return text
+
+
+def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=None,
+         cell=CELL):
     """Offset deck: two end checks, then a bisection per instance by alter."""
     if count < 2:
         raise ValueError("at least two instances are needed for a sigma")
@@ -38,10 +63,9 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0):
     lines = [
         "* sense amplifier offset, %s, %g C, %g V, %d instances"
         % (entry["process"], entry["temp"], vdd, count),
-        spice.header(entry, mismatch=True),
-        ".option seed=%d" % seed,
+        models(entry, seed, header),
         ".include %s" % STANDARD_CELLS,
-        ".include %s" % CELL,
+        ".include %s" % cell,
         "",
         "vdd  vdd  0 {vdd}",
         "vdrv vdrv 0 {vdd}",
@@ -161,7 +185,7 @@ def summary(offsets):
 # Run
 # ------------------------------------------------------------------------------
 
-def measure_detail(entry, folder, count=COUNT, seed=SEED):
+def measure_detail(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL):
     """Offsets in mV with the output latch holding 0 and then 1 before each decision.
 
     Both decks carry the same seed and the same netlist, so every instance keeps
@@ -170,7 +194,7 @@ def measure_detail(entry, folder, count=COUNT, seed=SEED):
     vdd = float(entry["vdd"])
     runs = []
     for prior in (0, 1):
-        text = deck(entry, count=count, seed=seed, prior=prior)
+        text = deck(entry, count=count, seed=seed, prior=prior, header=header, cell=cell)
         record = spice.run(text, folder, name="offset_prior%d" % prior)
         runs.append(thresholds(record, vdd, count=count))
     offsets = [500 * (low + high) for low, high in zip(*runs)]
@@ -185,9 +209,9 @@ def measure_detail(entry, folder, count=COUNT, seed=SEED):
     }
 
 
-def measure(entry, folder, count=COUNT, seed=SEED):
+def measure(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL):
     """Run the offset decks in folder and return the mean and sigma in mV."""
-    result = measure_detail(entry, folder, count=count, seed=seed)
+    result = measure_detail(entry, folder, count=count, seed=seed, header=header, cell=cell)
     return result["mean_mv"], result["sigma_mv"]
 
 
@@ -199,6 +223,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--folder", required=True)
+    parser.add_argument("--header", type=Path,
+                        help="model lines to use in place of the kit header")
     args = parser.parse_args(argv)
     if args.count < COUNT:
         parser.error("--count must be at least %d" % COUNT)
@@ -209,7 +235,9 @@ def main(argv=None):
     if args.temp is not None:
         override["temp"] = args.temp
     entry = spice.corner(args.corner, **override)
-    result = measure_detail(entry, args.folder, count=args.count, seed=args.seed)
+    header = args.header.read_text() if args.header else None
+    result = measure_detail(entry, args.folder, count=args.count, seed=args.seed,
+                            header=header)
     print("offset_sigma_mv = %.3f" % result["sigma_mv"])
     print("offset_mean_mv = %.3f" % result["mean_mv"])
     print("offset_hysteresis_mv = %.3f" % result["hysteresis_mv"])

@@ -5,37 +5,38 @@
 .subckt sense_amp SAE BL BLB Q VDD VSS
 
 * tail
-* 3 um, enough current for Q in 0.9 ns at ss, 1.35 V without raising the latch gain
-xntl  tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.2 um, resolves within budget at ss, 1.35 V and keeps the SAE load small
+xntl  tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * input pair
-* 8 um by 0.4 um, one device per side for interdigitation, 2.2 mV of threshold sigma
-xnis  ds BL  tail VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 3 um by 0.4 um, offset sigma about 7 mV with the latch; a wider pair kicks
+* the floating bitlines down by up to half of VDD and costs read power
+xnis  ds BL  tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * same as the BL input device
-xnir  dr BLB tail VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnir  dr BLB tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled latch
-* 8 um by 0.3 um, because with the inputs at VDD this pair refers to the input at
+* 3 um by 0.3 um, because with the inputs at VDD this pair refers to the input at
 * a gain above one and sets most of the offset
-xnls  sn rn ds VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnls  sn rn ds VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * same as the S side latch nfet
-xnlr  rn sn dr VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnlr  rn sn dr VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * lvt at its 0.35 um minimum length, because with a standard pfet the two
 * thresholds add up to more than 1.35 V at ss, cold, and the latch hangs near
 * its trip point long enough for the output latch to bias the decision
-xpls  sn rn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpls  sn rn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as the S side latch pfet
-xplr  rn sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xplr  rn sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset
-* 0.84 um, resets the large latch nodes in about 1 ns at ss, 1.35 V
-xprs  sn SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* minimum width, resets the latch nodes well inside the precharge phase
+xprs  sn SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * same as the sn reset device
-xprr  rn SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xprr  rn SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * same as the sn reset device, clears ds so no charge is left from the last decision
-xpds  ds SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpds  ds SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * same as the ds reset device
-xpdr  dr SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpdr  dr SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SR latch, Q side
 * hvt pull-up for standby leakage, 1.5 um drives Q and one buffer input at 1.35 V

@@ -1,0 +1,146 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst          review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=====================
+Bazlow design review
+=====================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before any circuit was designed. The table below keeps
+each finding with its severity, the fix taken into the design and the test or
+run that covers it. A finding marked open waits for a part that is not built
+yet, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - wl_en rose before a registered address reached the predecoders, so the
+       previous row stayed open for about 0.3 ns at ss, -40 C, 1.62 V.
+     - high
+     - A, D, CE and WE pass through kit latches that are transparent while
+       CLK is low, so the address is decoded before the rising edge. wl_en
+       comes from CLK through one gate, and precharge is off before any
+       wordline rises.
+     - ``tests/test_pattern.py`` (every read follows an access of inverse
+       data, and so does every write of the first pass), fast_pattern and
+       low_pattern at every corner, and the controller timing run at ff,
+       -40 C, 1.98 V (section 3).
+   * - R2
+     - The slowest assigned cell need not lie in the farthest column.
+     - high
+     - ``make assign`` records the slowest cell for each mode and corner and
+       overall. The sense bench reads the record of its own mode and corner.
+     - ``tests/test_sense.py`` (the sense deck reads the recorded cell),
+       sense_fast and sense_low. The drawn column is not built yet.
+   * - R3
+     - A configuration of kind models cannot run DRC and LVS on the drawn
+       column.
+     - high
+     - The column gets its own configuration of kind analog with locked
+       limits before it is drawn.
+     - Open: the drawn column is not built yet.
+   * - R4
+     - sf and fs were swapped in the plan.
+     - high
+     - sf is fast nfet with slow pfet. Read SNM is screened at all five
+       corners, write margin at ss and fs, cold and hot.
+     - snm_1v62, snm_1v35, sense_fast, sense_low and the pattern rows at sf
+       and fs. The write margin at fs, -40 C, 1.35 V is part of
+       ``make assign`` (c3 the lowest, 164.6 mV).
+   * - R5
+     - The macro bench breaks the CI budget.
+     - high
+     - The macro stays near 3,200 devices with latches, saves only the
+       nodes it reads, and every ngspice run uses the hs compatibility mode,
+       which cuts set-up on the kit's models by about ten.
+     - The CPU time of every bench, taken from signoff's logs, is recorded
+       in the CPU section of the datasheet.
+   * - R6
+     - ``make assign`` was not budgeted, and interpolation fails under
+       mismatch.
+     - high
+     - Delays without mismatch from one deck per configuration and mode,
+       offset sigma from one mismatch deck of 32 amplifiers per mode, SNM and
+       write margin from decks of 30 cells.
+     - ``make assign`` in CI, with [[rebuilt]] entries for the cell map and
+       netlists. Its CPU time is recorded in the datasheet.
+   * - R7
+     - A read that flips no Q bit hides a dead read.
+     - medium
+     - Every read flips every Q bit, the output latches start from ``.ic``,
+       and a bit that never crosses VDD/2 is an error.
+     - ``tests/test_pattern.py``, ``tests/test_macro_check.py``,
+       macro_typical, fast_pattern and low_pattern. The planted fault that
+       stops sae is not built yet.
+   * - R8
+     - Read SNM was sized at the bound with a 30-sample estimate.
+     - medium
+     - A configuration is admitted only at 120 mV (1.62 V) and 90 mV
+       (1.35 V) at all five corners.
+     - snm_1v62, snm_1v35 and the admission screen of ``make assign``.
+   * - R9
+     - Read energy and the power bench did not match the plan.
+     - medium
+     - The wordline closes as sae rises on reads, and the macro bench
+       alternates writes and reads.
+     - active_power.
+   * - R10
+     - A minimum-length pull-up swamps the threshold choice.
+     - high
+     - Pull-ups are pfet_01v8 at W 0.42 um, L 0.35 um. Access devices and
+       pull-downs are at L 0.15 um.
+     - leakage, and the single-cell figures of the leak bench.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan gave three more cases. Each was run on the
+circuit or the bench that it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Inputs changed while CLK is high reach the latches as CLK falls. A new
+       address or data could then reach a wordline or the write drivers
+       before wl_en and wde have fallen.
+     - The input latches reopen only when the delay-chain tap falls, after
+       CLK has fallen, so wl_en, wde and the wordlines are low first.
+     - The macro bench changes A, D, CE and WE one hold time after the
+       rising edge, while CLK is high. The controller timing run prints the
+       margins (section 3).
+   * - S2
+     - A pattern of write word k, read word k-1 passes with an address bit
+       ignored, so half the words could be missing.
+     - The macro bench writes the checkerboard to every word, then reads
+       each word in ascending order and writes its inverse, then reads each
+       inverse in descending order and writes the checkerboard back.
+     - ``tests/test_pattern.py`` replays every single alias, stuck bit,
+       double and missing wordline of the decoder and finds each one.
+   * - S3
+     - The overall slowest cell is a low-voltage figure, so the fast-mode
+       sense row could read a faster cell than the slowest fast-mode one.
+     - ``make assign`` records the slowest cell for each mode and corner,
+       and the sense bench reads that cell in every run.
+     - ``tests/test_sense.py``, sense_fast and sense_low.
+
+Note that in the alternating passes each write carries the same data as the
+read just before it, so only the reads there follow inverse data. This comes
+from the order that lets every read flip every Q bit with a checkerboard.
+Every write of the first pass, where the checkerboard goes into words 0 to 15
+in order, follows a write of inverse data.

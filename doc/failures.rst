@@ -1,0 +1,60 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst          design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=====================
+Bazlow design failures
+=====================
+
+Each failure met while the macro was designed is listed with its cause and
+its fix, in the order in which it was found.
+
+1. SNM extractor rejected real butterfly curves
+===============================================
+
+The lobe check of the read-SNM extractor refused curves of every
+configuration, because the two inverter curves cross three times within a few
+millivolts of the metastable point and the extractor counted each crossing as
+a lobe boundary. The check now uses a hysteresis of a tenth of the smaller
+lobe before it counts a crossing, and its tests keep a pair of ideal curves
+with a known SNM.
+
+2. Read-delay decks limited to a 10 ps step
+===========================================
+
+The first read-delay deck of the assignment search took 365 s of CPU,
+because a ``.tran`` with a 10 ps step and no maximum step holds every step
+to 10 ps. A 20 ps maximum step with shorter read cycles gives the same
+delays within 2 ps. Reading one row of each kind (column, configuration and
+stored bit) in place of all 16 rows brought a deck to under 90 s, with the
+same delays as the 16-row deck to within 2 ps (run of c0, fast mode, ss).
+
+3. Active power over the limit
+==============================
+
+The first macro run at tt, fast mode, drew 0.768 mW against the
+specification's 0.6 mW. A run with the controller, decoder, cells, precharge
+and column periphery on separate supplies (30 cycles, the last ten
+alternating) gave 0.209 mW in the controller, 0.039 mW in the decoder,
+0.010 mW in the cells, 0.257 mW through the precharge and 0.251 mW in the
+write drivers and sense amplifiers. The sense amplifier had an 8 um input
+pair and 8 um latch devices, sized for an offset sigma of 3.7 mV where the
+plan needs 8 mV. Its internal nodes cost about 0.27 pJ a read, and its input
+pair kicked both floating bitlines down by about 0.5 V as SAE rose, which the
+precharge then restored. The input pair and latch nfets are now 3 um, the
+latch pfets 1 um, the tail 1.2 um and the reset devices 0.42 um. This cuts a
+read of one column from 0.33 pJ to 0.19 pJ, and gives an offset sigma of
+7.4 mV at ss, -40 C, 1.62 V (32 instances, seed 1301). The precharge devices
+went from 1.5 um and 1.0 um to 0.84 um and 0.55 um, because PCH_N switches
+every cycle and they restore the bitline in 1.1 ns at ss, -40 C, 1.35 V.
+
+4. Sense delay taps far longer than the read needs
+==================================================
+
+The first tap rule asked for a fixed 0.6 ns (fast) and 1.0 ns (low) from the
+wordline to SAE at every corner, and gave 7 and 8 delay stages. The cell
+reaches its 6-sigma split in about 0.11 ns at ff, where the chain is fastest,
+so the rule held the wordline open 1.6 ns at ss, fast mode, which discharged
+the read bitline fully and lengthened read access. The taps are now set from
+the slowest cell's delay at each corner as ``make assign`` records it, with
+about 1.5 times that delay from the wordline to SAE.
