@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -167,19 +168,28 @@ def write_outputs(out, cell_map, records, overall):
     (folder / "slowest.txt").write_text("\n".join(lines) + "\n")
 
 
-def read_slowest(path):
-    """Records of slowest.txt as {(mode, corner): (row, column)}."""
+Record = namedtuple("Record", "row column config delay_ps")
+
+
+def read_records(path):
+    """Records of slowest.txt as {(mode, corner): Record}; the overall one has no delay."""
     records = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 6:
+        if len(fields) != 6 or fields[4] not in CONFIGS:
             raise ValueError("%s: unreadable line %r" % (path, line))
-        records[(fields[0], fields[1])] = (int(fields[2]), int(fields[3]))
+        delay = None if fields[5] == "-" else float(fields[5])
+        records[(fields[0], fields[1])] = Record(int(fields[2]), int(fields[3]), fields[4], delay)
     if ("all", SLOW) not in records:
         raise ValueError("%s: no overall record" % path)
     return records
+
+
+def read_slowest(path):
+    """Records of slowest.txt as {(mode, corner): (row, column)}."""
+    return {key: (record.row, record.column) for key, record in read_records(path).items()}
 
 
 def report(out, results, allowed, cell_map, limit, hybrid):

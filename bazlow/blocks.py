@@ -467,18 +467,11 @@ def run(entry, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bazlow.blocks")
-    parser.add_argument("--corner", required=True, choices=sorted(spice.corners()))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    spice.add_corner_arguments(parser)
     parser.add_argument("--folder", required=True)
     args = parser.parse_args(argv)
 
-    override = {}
-    if args.vdd is not None:
-        override["vdd"] = args.vdd
-    if args.temp is not None:
-        override["temp"] = args.temp
-    entry = spice.corner(args.corner, **override)
+    entry = spice.corner_of(args)
     for name, value in run(entry, args.folder).items():
         print("%s = %.4g" % (name, value))
     return 0

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from bazlow import netlist, spice, timing, waves
+from bazlow import assign, netlist, spice, timing, waves
 from bazlow.netlist import COLUMNS, ROWS
 
 CONTROLLER = spice.ROOT / "build" / "synth" / "controller.sp"
@@ -81,13 +81,10 @@ SLOWEST = spice.ROOT / "generated" / "slowest.txt"
 
 def sense_lead_ns(fast, corner, path=SLOWEST):
     mode = "fast" if fast else "low"
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if line.startswith("#") or len(fields) != 6:
-            continue
-        if fields[0] == mode and fields[1] == corner:
-            return SENSE_LEAD * float(fields[5]) / 1e3
-    raise ValueError("%s has no record for %s mode at %s" % (path, mode, corner))
+    records = assign.read_records(path)
+    if (mode, corner) not in records:
+        raise ValueError("%s has no record for %s mode at %s" % (path, mode, corner))
+    return SENSE_LEAD * records[(mode, corner)].delay_ps / 1e3
 
 
 def levels():
@@ -423,20 +420,13 @@ def run(entry, fast, folder, controller=CONTROLLER):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bazlow.control_timing")
-    parser.add_argument("--corner", required=True, choices=sorted(spice.corners()))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    spice.add_corner_arguments(parser)
     parser.add_argument("--fast", type=int, choices=(0, 1), required=True)
     parser.add_argument("--folder", required=True)
     parser.add_argument("--controller", default=str(CONTROLLER))
     args = parser.parse_args(argv)
 
-    override = {}
-    if args.vdd is not None:
-        override["vdd"] = args.vdd
-    if args.temp is not None:
-        override["temp"] = args.temp
-    entry = spice.corner(args.corner, **override)
+    entry = spice.corner_of(args)
     try:
         figures, failures = run(entry, args.fast, args.folder, args.controller)
     except (waves.RunError, RuntimeError, ValueError) as error:

@@ -43,8 +43,8 @@ def read_map(path):
             raise ValueError("%s:%d: expected a row number and %d configurations"
                              % (path, number, COLUMNS))
         row = int(fields[0])
-        if row in rows or not 0 <= row < ROWS:
-            raise ValueError("%s:%d: row %d repeated or out of range" % (path, number, row))
+        if row != len(rows) or row >= ROWS:
+            raise ValueError("%s:%d: row %d out of order or out of range" % (path, number, row))
         if any(name not in CONFIGS for name in fields[1:]):
             raise ValueError("%s:%d: unknown configuration" % (path, number))
         rows[row] = fields[1:]

@@ -217,9 +217,7 @@ def measure(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bazlow.offset")
-    parser.add_argument("--corner", required=True, choices=sorted(spice.corners()))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    spice.add_corner_arguments(parser)
     parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--folder", required=True)
@@ -229,12 +227,7 @@ def main(argv=None):
     if args.count < COUNT:
         parser.error("--count must be at least %d" % COUNT)
 
-    override = {}
-    if args.vdd is not None:
-        override["vdd"] = args.vdd
-    if args.temp is not None:
-        override["temp"] = args.temp
-    entry = spice.corner(args.corner, **override)
+    entry = spice.corner_of(args)
     header = args.header.read_text() if args.header else None
     result = measure_detail(entry, args.folder, count=args.count, seed=args.seed,
                             header=header)

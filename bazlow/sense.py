@@ -69,15 +69,10 @@ def mode_of(fast):
 
 def recorded_configs(path):
     """{(mode, corner): configuration} as slowest.txt states it."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 6 or fields[4] not in CONFIGS:
-            raise BenchError("%s: unreadable line %r" % (path, line))
-        found[(fields[0], fields[1])] = fields[4]
-    return found
+    try:
+        return {key: record.config for key, record in assign.read_records(path).items()}
+    except ValueError as error:
+        raise BenchError(str(error))
 
 
 def choose(records, cell_map, mode, corner):

@@ -12,14 +12,12 @@ from collections import namedtuple
 from pathlib import Path
 
 from bazlow import spice
+from bazlow.netlist import CONFIGS, read_map as read_cell_map
 
 CELLS = spice.ROOT / "cells"
 CELL_MAP = spice.ROOT / "generated" / "cell_map.txt"
-CONFIGS = ("c0", "c1", "c2", "c3")
 SAMPLES = 30
 SEED = 130
-ROWS = 16
-COLUMNS = 16
 
 # Sweep steps and the bitline ramp of the write deck
 READ_STEP = 0.002
@@ -398,30 +396,6 @@ def run_write_deck(config, entry, vdd, folder, samples=SAMPLES, seed=SEED, cells
 # ------------------------------------------------------------------------------
 # Cell map
 # ------------------------------------------------------------------------------
-
-def read_cell_map(path):
-    """Rows of configuration names, row 0 first."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError("no cell map %s" % path)
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        if len(fields) != COLUMNS + 1:
-            raise ValueError("%s line %d has %d fields, not %d" % (path, number, len(fields), COLUMNS + 1))
-        if fields[0] != str(len(rows)):
-            raise ValueError("%s line %d is row %s, row %d expected" % (path, number, fields[0], len(rows)))
-        for name in fields[1:]:
-            if name not in CONFIGS:
-                raise ValueError("%s line %d names configuration %r" % (path, number, name))
-        rows.append(fields[1:])
-    if len(rows) != ROWS:
-        raise ValueError("%s holds %d rows, not %d" % (path, len(rows), ROWS))
-    return rows
-
 
 def configs_used(rows):
     return sorted({name for row in rows for name in row})

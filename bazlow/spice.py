@@ -35,6 +35,22 @@ def corner(name, **override):
     return entry
 
 
+def add_corner_arguments(parser):
+    parser.add_argument("--corner", required=True, choices=sorted(corners()))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+
+
+def corner_of(arguments):
+    """Corner entry of a command line, with its supply and temperature overrides."""
+    override = {}
+    if arguments.vdd is not None:
+        override["vdd"] = arguments.vdd
+    if arguments.temp is not None:
+        override["temp"] = arguments.temp
+    return corner(arguments.corner, **override)
+
+
 # ------------------------------------------------------------------------------
 # Model header
 # ------------------------------------------------------------------------------

@@ -58,3 +58,31 @@ so the rule held the wordline open 1.6 ns at ss, fast mode, which discharged
 the read bitline fully and lengthened read access. The taps are now set from
 the slowest cell's delay at each corner as ``make assign`` records it, with
 about 1.5 times that delay from the wordline to SAE.
+
+5. Read-path deck over its device budget
+========================================
+
+While the delay chain had 8 stages, the controller held 652 transistors and
+the sense bench's read-path deck 1,109 kit devices, over its budget of 1,100,
+so the bench refused to run at sf and fs. CLK now keeps its buf_2 driver,
+the other inputs use buf_1, and the inputs held high share one buffer. The
+deck holds 1,065 devices with the 620-transistor controller.
+
+6. Kit buffers missing from the sign-off netlist
+================================================
+
+The netlist that signoff hands a command bench holds only the listed cells,
+so the kit buffers that the synthesized controller netlist carries were not
+in it, and the sense bench's drivers had no definition. The bench copies the
+buffers it needs from the kit's standard-cell SPICE into its own folder, only
+where the netlist lacks them.
+
+7. A cell read cannot hold a 25 mV split
+========================================
+
+The first periphery bench placed SAE by a probe run so that a cell read
+would give the sense amplifier a 25 mV split. A cell on an open wordline
+passes 25 mV within a few picoseconds at every corner, so the split at SAE
+was 0.15 mV at ss, 1.62 V. The sense-time steps now keep every wordline
+closed and step one bitline through a small coupling capacitor driven by a
+kit buffer, scaled by a probe run to 25 mV.

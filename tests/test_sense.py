@@ -296,16 +296,24 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
         with self.assertRaises(sense.BenchError):
             sense.count_devices(["xtop a b missing"], library)
 
-    # controller 652, decoder 176, column 96 + 3 + 18 + 19, row 90, wordline 16,
-    # one buf_2 and four buf_1, five lumped gate loads
+    # Controller, decoder, 31 cells, column periphery, 16 wordline segments,
+    # one buf_2 and four buf_1, and the lumped gate loads
     def test_read_path_deck(self):
         plan = sense.target(SLOWEST, CELL_MAP, "fast", "ss")
-        self.assertEqual(sense.build(plan, 1, "h", "c", "b", self.library(652))[1], 1097)
+        library = {}
+        for part in self.library(652):
+            library.update(sense.subcircuits(part))
+        periphery = sense.count_devices(
+            ["x1 row_decoder", "x2 precharge", "x3 write_driver", "x4 sense_amp"], library)
+        lumped = sum(len(sense.gate_loads((sense.CELLS / (cell + ".sp")).read_text(), pin, 15, "g"))
+                     for pin, cell in sense.CONTROLS)
+        expected = 652 + periphery + 31 * 6 + 16 + 6 + 4 * 4 + lumped
+        self.assertEqual(sense.build(plan, 1, "h", "c", "b", self.library(652))[1], expected)
 
     def test_deck_over_budget_fails(self):
         plan = sense.target(SLOWEST, CELL_MAP, "low", "ss")
         with self.assertRaises(sense.BenchError):
-            sense.build(plan, 0, "h", "c", "b", self.library(656))
+            sense.build(plan, 0, "h", "c", "b", self.library(sense.DEVICE_LIMIT - 400))
 
     def library(self, controller):
         device = "x%d a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
@@ -320,15 +328,28 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
         parts += [(sense.CELLS / (name + ".sp")).read_text() for name in names]
         return parts
 
+    PRECHARGE = """
+.subckt precharge PCH_N BL BLB VDD
+xpbl  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpblb BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpeq  BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep BL  BLB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends precharge
+"""
+
     def test_lumped_gate_load(self):
-        text = (sense.CELLS / "precharge.sp").read_text()
-        lines = sense.gate_loads(text, "PCH_N", 15, "load")
+        lines = sense.gate_loads(self.PRECHARGE, "PCH_N", 15, "load")
         self.assertEqual(len(lines), 1)
         fields = dict(token.split("=") for token in lines[0].split() if "=" in token)
         self.assertAlmostEqual(float(fields["w"]), 15 * 4.0, places=6)
+        self.assertAlmostEqual(float(fields["ad"]), 15 * 1.16, places=6)
         self.assertEqual(int(fields["nf"]), 45)
-        self.assertTrue(lines[0].split()[1:5] == ["vdd", "pch_n", "vdd", "vdd"])
+        self.assertEqual(lines[0].split()[1:6],
+                         ["vdd", "pch_n", "vdd", "vdd", "sky130_fd_pr__pfet_01v8"])
 
+    def test_pin_without_gates_fails(self):
+        with self.assertRaises(sense.BenchError):
+            sense.gate_loads(self.PRECHARGE, "SAE", 15, "load")
 
 if __name__ == "__main__":
     unittest.main()

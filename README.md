@@ -1,0 +1,133 @@
+# Bazlow
+
+Bazlow is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the packet
+buffer of a sub-GHz radio SoC. The buffer idles hot between packets, so its
+main figure is array standby leakage at 125 C. Every bit cell carries one of
+four threshold configurations in one footprint, and a search (`make assign`)
+gives each cell the configuration with the least standby leakage whose read
+delay, read SNM and write margin still hold. A mode pin selects fast mode
+(100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz, 1.35 to 1.65 V).
+
+## 1. Block diagram
+
+```
+   A[3:0] D[15:0] CE WE            CLK  FAST  RST_N
+      |                             |    |     |
+  +---v--------------------+   +----v----v-----v----------------+
+  | input latches          |   | controller (SystemVerilog,     |
+  | open while CLK is low  |   | sky130_fd_sc_hd cells)         |
+  | and the tap is low     |   | pch_n, wl_en, wde, sae         |
+  +---+------------+-------+   | sae from a delay-chain tap     |
+      | a_l        | d_l       +--+--------+-------+-------+----+
+      v            |              | wl_en  | pch_n | wde   | sae
+  +--------------+ |              v        v       v       v
+  | row decoder  | |  +------------------------------------------+
+  | 2 x 2:4      | +->| array: 16 columns x 16 hybrid cells      |
+  | predecoders, |    |   poly wordlines, segment RC per column  |
+  | 16 NAND2 and |--->|   column: precharge and equalize, cells, |
+  | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
+  +--------------+    |   sense amplifier with SR output latch   |
+                      +--------------------+---------------------+
+                                           v
+                                        Q[15:0]
+```
+
+The cell configurations are listed below.
+
+| Configuration | Pull-down | Access | Pull-up |
+|---|---|---|---|
+| c0 (all-lvt reference) | nfet_01v8_lvt W 1.05 L 0.15 | nfet_01v8_lvt W 0.42 L 0.15 | pfet_01v8 W 0.42 L 0.35 |
+| c1 | nfet_01v8 | nfet_01v8_lvt | pfet_01v8 |
+| c2 | nfet_01v8_lvt | nfet_01v8 | pfet_01v8 |
+| c3 | nfet_01v8 | nfet_01v8 | pfet_01v8 |
+
+An access takes place while CLK is high, and the bitlines are precharged
+while CLK is low, so a clock stopped low is the standby state. A, D, CE and WE
+pass through kit latches that close at the rising edge of CLK. RST_N holds
+precharge on and every wordline low. A read closes the wordline as sae rises.
+
+## 2. Ports
+
+The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | in | access while high, precharge while low |
+| RST_N | in | asynchronous reset, active low |
+| CE | in | chip enable |
+| WE | in | write enable (1 write, 0 read) |
+| FAST | in | static mode pin: 1 fast mode, 0 low-voltage mode |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read |
+| VDD, VSS | supply | one supply |
+
+## 3. Results
+
+The figures below are schematic figures (no layout is drawn yet), each from
+the run named beside it on the committed design. `signoff sim` runs are
+written as the bench and its corner, for example `sim macro ss`, which is
+`signoff sim signoff/bazlow.toml macro --corner ss`.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | sim macro tt (fast = 1) |
+| fast_pattern, pattern errors | 0 bits | 0 at tt, ss and fs | sim macro tt, ss, fs |
+| fast_access, read access from CLK | at most 5 ns (stretch 3) | 1.19 (tt), 1.91 (ss), 1.60 (fs) | sim macro tt, ss, fs |
+| low_pattern, 1.35 V | 0 bits | 0 at ss and fs | sim macro ss, fs |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.588 mW | sim macro tt (fast = 1) |
+| snm_1v62, read SNM, mean minus 3 sigma | at least 100 mV | 344.8 mV (ss) | sim snm ss |
+| snm_1v35, read SNM, mean minus 3 sigma | at least 70 mV | 239.4 mV (ss) | sim snm ss |
+| sense_fast, split over offset sigma | at least 6 | 39.5 at least, worst at fs | sim sense, five corners |
+| sense_low, split over offset sigma | at least 6 | 75.4 at least, worst at fs | sim sense, five corners |
+| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.274 | sim leak tt |
+
+The leak run gives 37.4 nA for the hybrid array, 136.4 nA for the all-lvt
+array and 26.8 nA for the periphery. One cell draws 0.524 nA on c0,
+0.208 nA on c1, 0.431 nA on c2 and 0.114 nA on c3. `make assign` puts c3 in
+columns 0 to 11 and c1 in columns 12 to 15, and records row 0 of column 11
+(c3) as the slowest cell overall. Every corner of every row runs in CI, and the rows
+that are not met or not built yet are listed in `signoff/pending`.
+
+## 4. Use
+
+The sign-off tool `signoff` is needed, with ngspice 45, Yosys (with
+read_slang) and the sky130A kit under `PDK_ROOT`. Only a run whose last line
+is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
+
+Set up and run the main job, then pass the tests:
+
+```
+.ci/run
+make check
+```
+
+`.ci/run` installs the packages that the project uses and then calls
+`make check`, which synthesizes the controller, runs the assignment search,
+writes the bench decks, runs the project's own tests and `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`.
+
+Single benches are run one corner at a time:
+
+| Command | Does |
+|---|---|
+| `make macro CORNER=ss` | macro bench (write and read the checkerboard and its inverse) |
+| `make snm CORNER=ss` | butterfly read SNM, mean minus 3 sigma, of c0 to c3 |
+| `make assign` | assignment search into `build/assign/` |
+| `make assign-update` | copy the search's cell map and netlists into `generated/` |
+| `signoff sim signoff/bazlow.toml BENCH --corner X` | any bench (macro, snm, sense, leak) |
+| `python3 -m bazlow.blocks --corner X` | periphery blocks on one column |
+| `python3 -m bazlow.control_timing --corner X --fast 1` | controller and decoder timing |
+
+## 5. Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | hand-written SPICE blocks: half cell and bit cell c0 to c3, precharge, write driver, sense amplifier, row decoder |
+| `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
+| `generated/` | cell map, column and array netlists and the slowest-cell record, written by `make assign` |
+| `netlist/` | macro top level |
+| `benches/` | plain ngspice decks run by signoff |
+| `bazlow/` | assignment search, deck generators and measurements |
+| `signoff/` | sign-off configuration, locked limits and open items |
+| `doc/` | design review, design failures, block figures and CPU times |
