@@ -2,9 +2,9 @@
 .. controller.rst          controller and decoder timing at transistor level
 .. ----------------------------------------------------------------------------
 
-===========================
+========================
 Bazlow controller timing
-===========================
+========================
 
 1. Design
 =========

@@ -2,9 +2,9 @@
 .. design_review.rst          review findings and the runs that cover them
 .. ----------------------------------------------------------------------------
 
-=====================
+====================
 Bazlow design review
-=====================
+====================
 
 1. Findings of the plan review
 ==============================

@@ -2,9 +2,9 @@
 .. failures.rst          design failures met, with cause and fix
 .. ----------------------------------------------------------------------------
 
-=====================
+======================
 Bazlow design failures
-=====================
+======================
 
 Each failure met while the macro was designed is listed with its cause and
 its fix, in the order in which it was found.
@@ -38,13 +38,16 @@ and column periphery on separate supplies (30 cycles, the last ten
 alternating) gave 0.209 mW in the controller, 0.039 mW in the decoder,
 0.010 mW in the cells, 0.257 mW through the precharge and 0.251 mW in the
 write drivers and sense amplifiers. The sense amplifier had an 8 um input
-pair and 8 um latch devices, sized for an offset sigma of 3.7 mV where the
-plan needs 8 mV. Its internal nodes cost about 0.27 pJ a read, and its input
+pair and 8 um latch devices, sized for an offset sigma of 3.7 mV where 8 mV
+is enough (Bazlow architecture, section 4). Its internal nodes cost about 0.27 pJ a read, and its input
 pair kicked both floating bitlines down by about 0.5 V as SAE rose, which the
 precharge then restored. The input pair and latch nfets are now 3 um, the
 latch pfets 1 um, the tail 1.2 um and the reset devices 0.42 um. This cuts a
 read of one column from 0.33 pJ to 0.19 pJ, and gives an offset sigma of
-7.4 mV at ss, -40 C, 1.62 V (32 instances, seed 1301). The precharge devices
+7.4 mV at ss, -40 C, 1.62 V (32 instances, seed 1301, ``make assign``).
+Under the sign-off mismatch samples of the sense bench it ranges from 6.6 to
+11.1 mV over the five corners, above 8 mV at the hot corners, and the sense
+margin is still at least 39 sigma. The precharge devices
 went from 1.5 um and 1.0 um to 0.84 um and 0.55 um, because PCH_N switches
 every cycle and they restore the bitline in 1.1 ns at ss, -40 C, 1.35 V.
 

@@ -72,9 +72,9 @@ written as the bench and its corner, for example `sim macro ss`, which is
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | sim macro tt (fast = 1) |
-| fast_pattern, pattern errors | 0 bits | 0 at tt, ss and fs | sim macro tt, ss, fs |
-| fast_access, read access from CLK | at most 5 ns (stretch 3) | 1.19 (tt), 1.91 (ss), 1.60 (fs) | sim macro tt, ss, fs |
-| low_pattern, 1.35 V | 0 bits | 0 at ss and fs | sim macro ss, fs |
+| fast_pattern, pattern errors | 0 bits | 0 at every corner | sim macro, five corners |
+| fast_access, read access from CLK | at most 5 ns (stretch 3) | 1.19 (tt), 1.91 (ss), 0.93 (ff), 1.41 (sf), 1.60 (fs) | sim macro, five corners |
+| low_pattern, 1.35 V | 0 bits | 0 at ss, ff, sf and fs | sim macro ss, ff, sf, fs |
 | active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.588 mW | sim macro tt (fast = 1) |
 | snm_1v62, read SNM, mean minus 3 sigma | at least 100 mV | 344.8 mV (ss) | sim snm ss |
 | snm_1v35, read SNM, mean minus 3 sigma | at least 70 mV | 239.4 mV (ss) | sim snm ss |
