@@ -64,7 +64,7 @@ yet, and that part stands in ``signoff/pending``.
        nodes it reads, and every ngspice run uses the hs compatibility mode,
        which cuts set-up on the kit's models by about ten.
      - The CPU time of every bench, taken from signoff's logs, is recorded
-       in the CPU section of the datasheet.
+       in the document Bazlow CPU time.
    * - R6
      - ``make assign`` was not budgeted, and interpolation fails under
        mismatch.
@@ -73,7 +73,8 @@ yet, and that part stands in ``signoff/pending``.
        offset sigma from one mismatch deck of 32 amplifiers per mode, SNM and
        write margin from decks of 30 cells.
      - ``make assign`` in CI, with [[rebuilt]] entries for the cell map and
-       netlists. Its CPU time is recorded in the datasheet.
+       netlists. Its CPU time (26.2 CPU-minutes) is recorded in the
+       document Bazlow CPU time.
    * - R7
      - A read that flips no Q bit hides a dead read.
      - medium

@@ -64,25 +64,25 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below are schematic figures (no layout is drawn yet), each from
-the run named beside it on the committed design. `signoff sim` runs are
-written as the bench and its corner, for example `sim macro ss`, which is
-`signoff sim signoff/bazlow.toml macro --corner ss`.
+The figures below are schematic figures (no layout is drawn yet) from the CI
+run of commit f39dfa2 (`.ci/run` in a clean clone), which ran every row at every
+corner that it names. Each cell gives the worst figure over those corners and
+where it was found.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | sim macro tt (fast = 1) |
-| fast_pattern, pattern errors | 0 bits | 0 at every corner | sim macro, five corners |
-| fast_access, read access from CLK | at most 5 ns (stretch 3) | 1.19 (tt), 1.91 (ss), 0.93 (ff), 1.41 (sf), 1.60 (fs) | sim macro, five corners |
-| low_pattern, 1.35 V | 0 bits | 0 at ss, ff, sf and fs | sim macro ss, ff, sf, fs |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.588 mW | sim macro tt (fast = 1) |
-| snm_1v62, read SNM, mean minus 3 sigma | at least 100 mV | 344.8 mV (ss) | sim snm ss |
-| snm_1v35, read SNM, mean minus 3 sigma | at least 70 mV | 239.4 mV (ss) | sim snm ss |
-| sense_fast, split over offset sigma | at least 6 | 39.5 at least, worst at fs | sim sense, five corners |
-| sense_low, split over offset sigma | at least 6 | 75.4 at least, worst at fs | sim sense, five corners |
-| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.274 | sim leak tt |
+| Row | Limit | Result (worst) |
+|---|---|---|
+| macro_typical, pattern errors, fast mode, tt | 0 bits | 0 |
+| fast_pattern, pattern errors, every corner | 0 bits | 0 |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.91 ns at ss (0.93 ns at ff) |
+| low_pattern, 1.35 V, every corner | 0 bits | 0 |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.588 mW |
+| snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf |
+| snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 39.5 at fs |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 75.4 at fs |
+| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.274 |
 
-The leak run gives 37.4 nA for the hybrid array, 136.4 nA for the all-lvt
+The leak bench (`signoff sim signoff/bazlow.toml leak --corner tt`) gives 37.4 nA for the hybrid array, 136.4 nA for the all-lvt
 array and 26.8 nA for the periphery. One cell draws 0.524 nA on c0,
 0.208 nA on c1, 0.431 nA on c2 and 0.114 nA on c3. `make assign` puts c3 in
 columns 0 to 11 and c1 in columns 12 to 15, and records row 0 of column 11
