@@ -75,7 +75,7 @@ signoff:
 
 # The open items are printed whatever the verdict, so that CI shows them.
 check: all test
-	@status=0; for config in $(SIGNOFF); do signoff run $$config || status=1; done; \
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -187,11 +187,6 @@ def read_records(path):
     return records
 
 
-def read_slowest(path):
-    """Records of slowest.txt as {(mode, corner): (row, column)}."""
-    return {key: (record.row, record.column) for key, record in read_records(path).items()}
-
-
 def report(out, results, allowed, cell_map, limit, hybrid):
     lines = ["Bazlow assignment report, written by bazlow/assign.py", ""]
     for mode in MODES:

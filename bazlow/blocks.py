@@ -251,14 +251,7 @@ def deck(entry, coupling, name="blocks", configs=CONFIGS):
     lines += [
         "",
         ".tran 10p %gn 0 %gn" % (stop, MAX_STEP),
-        ".control",
-        "set num_threads=1",
-        "save %s" % " ".join(saved),
-        "run",
-        "wrdata %s.data %s" % (name, " ".join(saved)),
-        ".endc",
-        ".end",
-    ]
+    ] + spice.control_tail(saved, name + ".data")
     return "\n".join(lines) + "\n"
 
 

@@ -200,18 +200,11 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
         lines.append("xdrive_%s %s_src 0 0 vdd_bench vdd_bench %s %s" % (name, name, name, DRIVER))
     lines += stimulus(fast)
 
-    saved = " ".join("v(%s)" % name for name in vectors())
+    saved = ["v(%s)" % name for name in vectors()]
     lines += [
         "",
         ".tran 5p %gn 0 %gp" % (stop(fast), 20 if fast else 40),
-        ".control",
-        "set num_threads=1",
-        "save %s" % saved,
-        "run",
-        "wrdata %s %s" % (WAVES, saved),
-        ".endc",
-        ".end",
-    ]
+    ] + spice.control_tail(saved, WAVES)
     return "\n".join(lines) + "\n"
 
 

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from bazlow import pattern, timing
+from bazlow import pattern, spice, timing
 from bazlow.netlist import COLUMNS, ROWS
 
 LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
@@ -158,19 +158,12 @@ def deck():
         lines.append(".ic v(q%d)=%s v(%s.%s)=%s" % (
             column, "{vdd}" if bit else "0",
             latch, LATCH_COMPLEMENT, "0" if bit else "{vdd}"))
-    saved = " ".join(["v(clk)"] + ["v(q%d)" % bit for bit in range(16)] + ["i(vmacro)"])
+    saved = ["v(clk)"] + ["v(q%d)" % bit for bit in range(16)] + ["i(vmacro)"]
     lines += [
         "",
         ".tran 20p {tstop} 0 200p",
         "",
-        ".control",
-        "set num_threads=1",
-        "save %s" % saved,
-        "run",
-        "wrdata macro.data %s" % saved,
-        ".endc",
-        ".end",
-    ]
+    ] + spice.control_tail(saved, "macro.data")
     return "\n".join(lines) + "\n"
 
 

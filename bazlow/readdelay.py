@@ -146,14 +146,7 @@ def deck(cell_map, mode, entry, kit_cells, rows, mismatch=False):
     stop = START_NS + len(rows) * length
     lines += [
         ".tran 10p %gn 0 20p" % stop,
-        ".control",
-        "set num_threads=1",
-        "save %s" % " ".join(saved),
-        "run",
-        "wrdata delay.data %s" % " ".join(saved),
-        ".endc",
-        ".end",
-    ]
+    ] + spice.control_tail(saved, "delay.data")
     return "\n".join(lines) + "\n"
 
 

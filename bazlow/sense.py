@@ -67,19 +67,12 @@ def mode_of(fast):
     return "fast" if int(fast) else "low"
 
 
-def recorded_configs(path):
-    """{(mode, corner): configuration} as slowest.txt states it."""
-    try:
-        return {key: record.config for key, record in assign.read_records(path).items()}
-    except ValueError as error:
-        raise BenchError(str(error))
-
-
 def choose(records, cell_map, mode, corner):
     """The recorded slowest cell of this mode and corner, with its neighbours."""
     if (mode, corner) not in records:
         raise BenchError("no slowest-cell record for %s mode at %s" % (mode, corner))
-    row, column = records[(mode, corner)]
+    record = records[(mode, corner)]
+    row, column = record.row, record.column
     if not (0 <= row < ROWS and 0 <= column < COLUMNS):
         raise BenchError("record %s %s points outside the array: row %d, column %d"
                          % (mode, corner, row, column))
@@ -96,8 +89,9 @@ def choose(records, cell_map, mode, corner):
 
 def target(slowest, cell_map, mode, corner):
     """Plan from the assignment's record and map, which must agree on the cell."""
-    plan = choose(assign.read_slowest(slowest), netlist.read_map(cell_map), mode, corner)
-    stated = recorded_configs(slowest)[(mode, corner)]
+    records = assign.read_records(slowest)
+    plan = choose(records, netlist.read_map(cell_map), mode, corner)
+    stated = records[(mode, corner)].config
     if stated != plan.column_configs[plan.row]:
         raise BenchError("%s gives %s for row %d column %d, the cell map %s"
                          % (slowest, stated, plan.row, plan.column,
@@ -375,14 +369,7 @@ def deck(plan, fast, header, cells, buffers, devices=None):
     lines += [
         "",
         ".tran 5p %gn 0 %s" % (stop_ns(fast), MAX_STEP[fast]),
-        ".control",
-        "set num_threads=1",
-        "save %s" % " ".join(saved),
-        "run",
-        "wrdata %s %s" % (WAVES, " ".join(saved)),
-        ".endc",
-        ".end",
-    ]
+    ] + spice.control_tail(saved, WAVES)
     return "\n".join(lines) + "\n"
 
 

@@ -84,6 +84,13 @@ def header(entry, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def control_tail(saved, data):
+    """Control section that runs the deck's analysis and writes saved vectors to data."""
+    vectors = " ".join(saved)
+    return [".control", "set num_threads=1", "save %s" % vectors, "run",
+            "wrdata %s %s" % (data, vectors), ".endc", ".end"]
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
