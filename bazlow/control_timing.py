@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from bazlow import assign, netlist, spice, timing, waves
+from bazlow import assign, netlist, sense, spice, timing, waves
 from bazlow.netlist import COLUMNS, ROWS
 
 CONTROLLER = spice.ROOT / "build" / "synth" / "controller.sp"
@@ -34,18 +34,6 @@ ACCESS = {"c0": "nfet_01v8_lvt", "c1": "nfet_01v8_lvt",
           "c2": "nfet_01v8", "c3": "nfet_01v8"}
 ACCESS_WIDTH_UM = 2 * 0.42
 
-# Per column gate loads as (model, summed width, terminal rail), one lumped
-# device each. Drain and source sit on the rail that the real device's
-# channel sees in standby (precharged bitlines, grounded tails).
-COLUMN_LOADS = {
-    "pch_n": [("pfet_01v8",     2 * 1.5 + 1.0,  "vdd")],
-    "wde":   [("pfet_01v8_hvt", 0.84,           "vdd"),
-              ("nfet_01v8",     0.42 + 3.0,     "0")],
-    "sae":   [("pfet_01v8",     4 * 0.84,       "vdd"),
-              ("nfet_01v8",     3.0,            "0")],
-    "d_l":   [("pfet_01v8_hvt", 0.84 + 1.26,    "vdd"),
-              ("nfet_01v8",     0.42 + 0.42,    "0")],
-}
 CONTROL_WIRE_FF = COLUMNS * netlist.CONTROL_COLUMN_FF
 
 # ------------------------------------------------------------------------------
@@ -186,14 +174,7 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
     # Column loads
     for signal in ("pch_n", "wde", "sae"):
         lines.append("c%s %s 0 %gf" % (signal, signal, CONTROL_WIRE_FF))
-    for column in range(COLUMNS):
-        for signal, devices in COLUMN_LOADS.items():
-            gate = "d_l%d" % column if signal == "d_l" else signal
-            for index, (model, width, rail) in enumerate(devices):
-                bulk = "vdd" if model.startswith("p") else "0"
-                lines.append("xl%s%d_%d %s %s %s %s sky130_fd_pr__%s w=%g l=0.15 %s"
-                             % (signal, column, index, rail, gate, rail, bulk, model,
-                                width, junctions(width)))
+    lines += column_loads()
 
     # Inputs
     for name in INPUTS:
@@ -208,6 +189,18 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
     return "\n".join(lines) + "\n"
 
 
+def column_loads():
+    """Gates of the sixteen columns on PCH_N, WDE, SAE and each D_L, from the cells."""
+    lines = []
+    for pin, cell in sense.CONTROLS:
+        text = (sense.CELLS / (cell + ".sp")).read_text()
+        lines += sense.gate_loads(text, pin, COLUMNS, "l%s_" % pin.lower())
+    driver = (sense.CELLS / "write_driver.sp").read_text()
+    for column in range(COLUMNS):
+        lines += sense.gate_loads(driver, "D", 1, "ld%d_" % column, node="d_l%d" % column)
+    return lines
+
+
 def device_count(controller=CONTROLLER):
     """Kit MOSFETs and poly resistors in the deck."""
     text = Path(controller).read_text()
@@ -215,7 +208,7 @@ def device_count(controller=CONTROLLER):
     if not match:
         raise ValueError("%s states no transistor count" % controller)
     decoder = sum(1 for line in DECODER.read_text().splitlines() if line.startswith("X"))
-    loads = ROWS * COLUMNS + COLUMNS * sum(len(devices) for devices in COLUMN_LOADS.values())
+    loads = ROWS * COLUMNS + len(column_loads())
     drivers = 6 * len(INPUTS)
     return int(match.group(1)) + decoder + loads + drivers, ROWS * COLUMNS
 

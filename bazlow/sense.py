@@ -175,11 +175,12 @@ def parameters(tokens):
     return values
 
 
-def gate_loads(cell_text, pin, copies, prefix):
+def gate_loads(cell_text, pin, copies, prefix, node=None):
     """Lumped gate load of a number of cells, one device per model and length.
 
     Drain and source go to the device's own rail, close to where the drains of
-    the real devices sit while the line switches.
+    the real devices sit while the line switches. The load hangs on node, by
+    default the pin's own name.
     """
     body = next(iter(subcircuits(cell_text).values()))
     groups = {}
@@ -201,7 +202,7 @@ def gate_loads(cell_text, pin, copies, prefix):
         rail = "vdd" if "pfet" in model else "0"
         lines.append(
             "x%s%d %s %s %s %s %s w=%.4g l=%g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g"
-            % (prefix, index, rail, pin.lower(), rail, rail, model, group["w"], length,
+            % (prefix, index, rail, node or pin.lower(), rail, rail, model, group["w"], length,
                group["nf"], group["ad"], group["as"], group["pd"], group["ps"]))
     return lines
 
