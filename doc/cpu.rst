@@ -9,7 +9,7 @@ Bazlow CPU time
 1. Continuous integration
 =========================
 
-The times below come from the CI run of commit f39dfa2 (``.ci/run`` in a
+The times below come from the CI run of commit d72a65a (``.ci/run`` in a
 clean clone with an empty home folder, on 8 cores). Every ngspice run uses
 one thread and the hs compatibility mode, and signoff ran eight at once. The
 time of a run is the span between its command file and its last log in
@@ -21,14 +21,14 @@ The table lists each bench.
 =========================  ======  ================  ==================
 Bench                      Runs    Each              Total
 =========================  ======  ================  ==================
-macro, fast mode           5       695 to 876 s      64.8 min
-macro, low mode, 1.35 V    5       1,356 to 1,580 s  122.1 min
-snm                        300     under 1 s         4.0 min
-sense                      20      74 to 111 s       28.8 min
-leak                       1       321 s             5.4 min
+macro, fast mode           5       777 to 1,026 s    72.9 min
+macro, low mode, 1.35 V    5       1,500 to 1,649 s  128.3 min
+snm                        300     about 1 s         4.0 min
+sense                      20      74 to 95 s        27.7 min
+leak                       1       257 s             4.3 min
 =========================  ======  ================  ==================
 
-The whole run took 43.3 minutes of wall time and 244 minutes of user CPU
+The whole run took 43.3 minutes of wall time and 247 minutes of user CPU
 time, of which make assign took about 7 minutes of wall time. The low-mode
 macro runs set the wall time, since each simulates 82 cycles of 40 ns. This
 is over the 30-minute aim of the specification, as the estimate of 45 minutes

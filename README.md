@@ -65,7 +65,7 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 ## 3. Results
 
 The figures below are schematic figures (no layout is drawn yet) from the CI
-run of commit f39dfa2 (`.ci/run` in a clean clone), which ran every row at every
+run of commit d72a65a (`.ci/run` in a clean clone), which ran every row at every
 corner that it names. Each cell gives the worst figure over those corners and
 where it was found.
 
