@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= ss
 JOBS    ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
@@ -13,9 +14,9 @@ export TMPDIR := /tmp
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCH_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
 
-.PHONY: all synth assign assign-update benches benches-update macro snm test check signoff clean
+.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm test check signoff clean
 
-all: synth assign benches
+all: synth assign benches column-gds
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -49,9 +50,24 @@ benches:
 	mkdir -p build/benches
 	$(PYTHON) -m bazlow.macro_deck build/benches/macro.sp
 	$(PYTHON) -m bazlow.leak_deck build/benches/leak.sp
+	$(PYTHON) -m bazlow.column_deck build/benches/column_pattern.sp
 
 benches-update: benches
-	cp build/benches/macro.sp build/benches/leak.sp benches/
+	cp build/benches/macro.sp build/benches/leak.sp build/benches/column_pattern.sp benches/
+
+# ------------------------------------------------------------------------------
+# Drawn column
+# ------------------------------------------------------------------------------
+
+# The column of the slowest cell in generated/, and one bit cell of each
+# configuration, drawn into build/column/
+column-gds:
+	$(PYTHON_EXE) layout/column.py --out build/column
+
+# Extraction of the drawn column, which signoff also makes for every bench
+# that holds it
+column-pex: column-gds
+	signoff extract signoff/column.toml slow_column
 
 # ------------------------------------------------------------------------------
 # Single benches

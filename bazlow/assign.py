@@ -143,13 +143,20 @@ def write_outputs(out, cell_map, records, overall):
     (folder / "cell_map.txt").write_text(netlist.format_map(
         cell_map, banner("cell_map.txt", "Configuration of every cell, row 0 first.")))
 
+    drawn = overall[1]
     text = "\n".join("*" + line[1:] for line in banner(
-        "columns.sp", "The sixteen columns of the hybrid array.")) + "\n"
-    (folder / "columns.sp").write_text(text + netlist.columns_of(cell_map, "column_"))
+        "%s.sp" % netlist.DRAWN, "Schematic of the drawn column.")) + "\n"
+    text += netlist.column(netlist.DRAWN, netlist.column_configs(cell_map, drawn), wire=False)
+    (folder / ("%s.sp" % netlist.DRAWN)).write_text(text)
+
+    text = "\n".join("*" + line[1:] for line in banner(
+        "columns.sp", "The columns of the hybrid array that are not drawn.")) + "\n"
+    (folder / "columns.sp").write_text(text + netlist.columns_of(cell_map, "column_", drawn))
 
     text = "\n".join("*" + line[1:] for line in banner(
         "array.sp", "The hybrid array with its wordline segments.")) + "\n"
-    (folder / "array.sp").write_text(text + netlist.array("array", netlist.column_names("column_")))
+    (folder / "array.sp").write_text(
+        text + netlist.array("array", netlist.column_names("column_", cell_map, drawn)))
 
     lvt = netlist.uniform_map("c0")
     text = "\n".join("*" + line[1:] for line in banner(

@@ -64,6 +64,10 @@ HIGH = 0.9   # fraction of VDD taken as still at the rail
 # Least time from the wordline at the decoder to sae, as a multiple of the
 # slowest cell's read delay that make assign records for the mode and corner
 SENSE_LEAD = 1.5
+
+# Latest time after sae at which the far wordline of a read must be below LOW,
+# so that the bitlines float while the sense amplifier kicks them
+FAR_CLOSE_NS = 0.1
 SLOWEST = spice.ROOT / "generated" / "slowest.txt"
 
 
@@ -161,11 +165,8 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
         for column in range(COLUMNS):
             node = "wl%d_%d" % (row, column)
             model = ACCESS[cell_map[row][column]]
+            lines += netlist.segment("wl%d_%d" % (row, column), previous, node, "0")
             lines += [
-                "xrwl%d_%d %s %s sky130_fd_pr__res_generic_po w=%g l=%g"
-                % (row, column, previous, node,
-                   netlist.SEGMENT_WIDTH_UM, netlist.SEGMENT_LENGTH_UM),
-                "cwl%d_%d %s 0 %gf" % (row, column, node, netlist.SEGMENT_WIRE_FF),
                 "xacc%d_%d 0 %s 0 0 sky130_fd_pr__%s w=%g l=0.15 %s"
                 % (row, column, node, model, ACCESS_WIDTH_UM, junctions(ACCESS_WIDTH_UM)),
             ]
@@ -202,7 +203,7 @@ def column_loads():
 
 
 def device_count(controller=CONTROLLER):
-    """Kit MOSFETs and poly resistors in the deck."""
+    """Kit MOSFETs and wordline strap resistors in the deck."""
     text = Path(controller).read_text()
     match = re.search(r"^\* *\d+ cells, (\d+) transistors", text, re.M)
     if not match:
@@ -330,6 +331,8 @@ def measure(record, fast, vdd, lead_ns):
     figures["clk_to_sae_ns"] = (sae - begin) / ns
     check("wordline_to_sae_ns", (sae - wordline) / ns, low_limit=lead_ns)
     figures["sae_to_close_ns"] = (close - sae) / ns
+    far_close = settled_below(time, record["wl%d_%d" % (READ_WORD, COLUMNS - 1)], low, sae, end)
+    check("sae_to_far_low_ns", (far_close - sae) / ns, high_limit=FAR_CLOSE_NS)
     figures["sae_width_ns"] = (crossing("sae", False, sae, end) - sae) / ns
 
     # Precharge off before any wordline

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from bazlow import macro_deck, pattern
+from bazlow import macro_deck, netlist, pattern, spice
 from bazlow.netlist import COLUMNS, CONFIGS, ROWS, wordlines
 
 # Leakage settles within tens of ns at 125 C once the latches start from .ic;
@@ -41,15 +41,16 @@ def single_measures():
     return lines
 
 
-def array_ic(instance):
+def array_ic(instance, drawn=()):
     lines = []
     for row in range(ROWS):
         word = pattern.checker(row)
         for column in range(COLUMNS):
             bit = (word >> column) & 1
-            cell = "%s.xcol%d.xcell%d" % (instance, column, row)
-            lines.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (
-                cell, "{vdd}" if bit else "0", cell, "0" if bit else "{vdd}"))
+            node = lambda net: netlist.inner("%s.xcol%d" % (instance, column), "xcell%d" % row,
+                                             net, column in drawn)
+            lines.append(".ic v(%s)=%s v(%s)=%s" % (
+                node("q"), "{vdd}" if bit else "0", node("qb"), "0" if bit else "{vdd}"))
     return lines
 
 
@@ -63,6 +64,7 @@ def deck():
     lines += [".include cells/%s.sp" % leaf for leaf in macro_deck.LEAVES]
     lines += [
         ".include build/synth/controller.sp",
+        ".include generated/slow_column.sp",
         ".include generated/columns.sp",
         ".include generated/array.sp",
         ".include generated/array_lvt.sp",
@@ -104,13 +106,16 @@ def deck():
                      % (name, name, name, macro_deck.DRIVER))
     lines += [""] + single_cells() + [""]
     lines += ["* every cell holds the checkerboard"]
-    lines += array_ic("xhybrid") + array_ic("xlvt")
+    drawn = macro_deck.drawn_columns()
+    lines += array_ic("xhybrid", drawn) + array_ic("xlvt")
     lines += ["* output latches hold 0"]
     for column in range(COLUMNS):
-        lines.append(".ic v(q%d)=0 v(xhybrid.xcol%d.xsense.qb)={vdd}" % (column, column))
+        lines.append(".ic v(q%d)=0 v(%s)={vdd}" % (
+            column, netlist.inner("xhybrid.xcol%d" % column, "xsense", "qb", column in drawn)))
         lines.append(".ic v(q_lvt%d)=0 v(xlvt.xcol%d.xsense.qb)={vdd}" % (column, column))
     lines += [
         "",
+        spice.SOLVER,
         ".tran 1n %dn" % STOP_NS,
         "",
         ".control",

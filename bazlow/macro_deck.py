@@ -5,8 +5,10 @@
 import sys
 from pathlib import Path
 
-from bazlow import pattern, spice, timing
+from bazlow import assign, netlist, pattern, spice, timing
 from bazlow.netlist import COLUMNS, ROWS
+
+GENERATED = spice.ROOT / "generated"
 
 LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
           "halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
@@ -14,6 +16,10 @@ LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
 
 # Complement node of the sense amplifier's output latch
 LATCH_COMPLEMENT = "qb"
+
+# Largest time step by mode, in ns. Between edges the circuit is quiet, and
+# these steps moved access time and power by less than 1 % from a 0.2 ns step.
+MAX_STEP_NS = {1: 1.0, 0: 1.0}
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__buf_1"
@@ -83,6 +89,14 @@ def _source(name, points):
 # Deck
 # ------------------------------------------------------------------------------
 
+def drawn_columns(generated=GENERATED):
+    """Array columns that are instances of the drawn column."""
+    cell_map = netlist.read_map(generated / "cell_map.txt")
+    overall = assign.read_records(generated / "slowest.txt")[("all", "ss")]
+    names = netlist.column_names("column_", cell_map, overall.column)
+    return {index for index, name in enumerate(names) if name == netlist.DRAWN}
+
+
 def deck():
     cycles = pattern.sequence()
     count = len(cycles)
@@ -96,6 +110,7 @@ def deck():
     lines += [".include cells/%s.sp" % leaf for leaf in LEAVES]
     lines += [
         ".include build/synth/controller.sp",
+        ".include generated/slow_column.sp",
         ".include generated/columns.sp",
         ".include generated/array.sp",
         ".include netlist/bazlow.sp",
@@ -108,6 +123,7 @@ def deck():
         ".param start  = %gn" % timing.START_NS,
         ".param edge   = %gn" % timing.EDGE_NS,
         ".param tstop  = {start+%d*period+1n}" % count,
+        ".param step   = %s" % quoted(MAX_STEP_NS),
         "",
         "* --------------------------------------------------------------------",
         "* Supplies",
@@ -144,24 +160,27 @@ def deck():
               "* Initial state", "* --------------------------------------------------------------------",
               "* Cells hold the inverse checkerboard, so that the first pass flips each",
               "* of them, and the output latches hold the inverse of the first read."]
+    drawn = drawn_columns()
     for row in range(ROWS):
         word = pattern.checker(row) ^ pattern.MASK
         for column in range(COLUMNS):
             bit = (word >> column) & 1
-            cell = "xmacro.xarray.xcol%d.xcell%d" % (column, row)
-            lines.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (
-                cell, "{vdd}" if bit else "0", cell, "0" if bit else "{vdd}"))
+            node = lambda net: netlist.inner("xmacro.xarray.xcol%d" % column, "xcell%d" % row,
+                                             net, column in drawn)
+            lines.append(".ic v(%s)=%s v(%s)=%s" % (
+                node("q"), "{vdd}" if bit else "0", node("qb"), "0" if bit else "{vdd}"))
     start = pattern.reset_q()
     for column in range(COLUMNS):
         bit = (start >> column) & 1
-        latch = "xmacro.xarray.xcol%d.xsense" % column
-        lines.append(".ic v(q%d)=%s v(%s.%s)=%s" % (
-            column, "{vdd}" if bit else "0",
-            latch, LATCH_COMPLEMENT, "0" if bit else "{vdd}"))
+        latch = netlist.inner("xmacro.xarray.xcol%d" % column, "xsense", LATCH_COMPLEMENT,
+                              column in drawn)
+        lines.append(".ic v(q%d)=%s v(%s)=%s" % (
+            column, "{vdd}" if bit else "0", latch, "0" if bit else "{vdd}"))
     saved = ["v(clk)"] + ["v(q%d)" % bit for bit in range(16)] + ["i(vmacro)"]
     lines += [
         "",
-        ".tran 20p {tstop} 0 200p",
+        spice.SOLVER,
+        ".tran 100p {tstop} 0 {step}",
         "",
     ] + spice.control_tail(saved, "macro.data")
     return "\n".join(lines) + "\n"

@@ -12,14 +12,17 @@ CONFIGS = ("c0", "c1", "c2", "c3")
 # Wire estimates
 # ------------------------------------------------------------------------------
 
-# Poly wordline, one column pitch a segment, no metal strap. The kit's generic
-# poly resistor gives about 820 ohm at tt for this size.
-SEGMENT_WIDTH_UM   = 0.22
-SEGMENT_LENGTH_UM  = 2.6
-SEGMENT_WIRE_FF    = 1.0
+# Wordline, one column pitch a segment. The poly line of each row is strapped
+# by a metal 3 line with a contact in every cell, so a segment is the strap's
+# resistance. The wire capacitance is that of one wordline in the extraction
+# of the drawn column, which carries its own.
+COLUMN_PITCH_UM    = 5.0
+STRAP_MODEL        = "sky130_fd_pr__res_generic_m3"
+STRAP_WIDTH_UM     = 0.4
+SEGMENT_WIRE_FF    = 1.6
 
-# Metal bitline, about 2.2 um a cell and 20 um through the periphery
-BITLINE_CELL_FF    = 0.6
+# Metal bitline, 9.3 fF in all in the extraction of the drawn column
+BITLINE_CELL_FF    = 0.4
 BITLINE_FOOT_FF    = 3.0
 
 # Control lines across the array, about 3 um of metal a column
@@ -69,12 +72,29 @@ def uniform_map(config):
 # Column
 # ------------------------------------------------------------------------------
 
+# The column that holds the slowest cell is drawn, and every column with the
+# same configurations is this cell.
+DRAWN = "slow_column"
+
+
+def inner(column, instance, net, drawn):
+    """Path to a net of an instance inside a column, for probes and .ic.
+
+    The drawn column is simulated from its flat extraction, where the net n
+    of instance x becomes x_n, so its nets are reached as column.x_n.
+    """
+    return "%s.%s%s%s" % (column, instance, "_" if drawn else ".", net)
+
 def wordlines(prefix="WL"):
     return " ".join("%s%d" % (prefix, row) for row in range(ROWS))
 
 
-def column(name, configs):
-    """One column: 16 cells, precharge, write driver, sense amplifier."""
+def column(name, configs, wire=True):
+    """One column: 16 cells, precharge, write driver, sense amplifier.
+
+    The drawn column has no wire estimate, because its extraction carries
+    the bitline capacitance.
+    """
     lines = [
         ".subckt %s %s PCH_N WDE SAE D Q VCELL VPRE VDD VSS" % (name, wordlines()),
     ]
@@ -84,17 +104,29 @@ def column(name, configs):
         "xprecharge PCH_N BL BLB VPRE precharge",
         "xwrite WDE D BL BLB VDD VSS write_driver",
         "xsense SAE BL BLB Q VDD VSS sense_amp",
-        "* bitline wire estimate",
-        "cbl  BL  VSS %gf" % (ROWS * BITLINE_CELL_FF + BITLINE_FOOT_FF),
-        "cblb BLB VSS %gf" % (ROWS * BITLINE_CELL_FF + BITLINE_FOOT_FF),
-        ".ends %s" % name,
     ]
+    if wire:
+        lines += [
+            "* bitline wire estimate",
+            "cbl  BL  VSS %gf" % (ROWS * BITLINE_CELL_FF + BITLINE_FOOT_FF),
+            "cblb BLB VSS %gf" % (ROWS * BITLINE_CELL_FF + BITLINE_FOOT_FF),
+        ]
+    lines.append(".ends %s" % name)
     return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
+
+def segment(name, start, end, ground, wire=True):
+    """One column pitch of strapped wordline: strap resistor and wire capacitance."""
+    lines = ["r%s %s %s %s w=%g l=%g" % (name, start, end, STRAP_MODEL, STRAP_WIDTH_UM,
+                                          COLUMN_PITCH_UM)]
+    if wire:
+        lines.append("c%s %s %s %gf" % (name, end, ground, SEGMENT_WIRE_FF))
+    return lines
+
 
 def array(name, column_names):
     """Sixteen columns joined by poly wordline segments and control wires."""
@@ -109,9 +141,8 @@ def array(name, column_names):
         previous = "WL%d" % row
         for index in range(COLUMNS):
             node = "wl%d_%d" % (row, index)
-            lines.append("xrwl%d_%d %s %s sky130_fd_pr__res_generic_po w=%g l=%g"
-                         % (row, index, previous, node, SEGMENT_WIDTH_UM, SEGMENT_LENGTH_UM))
-            lines.append("cwl%d_%d %s VSS %gf" % (row, index, node, SEGMENT_WIRE_FF))
+            lines += segment("wl%d_%d" % (row, index), previous, node, "VSS",
+                             wire=column_names[index] != DRAWN)
             previous = node
     lines.append("* control wire estimates")
     for signal in ("PCH_N", "WDE", "SAE"):
@@ -125,11 +156,23 @@ def array(name, column_names):
     return "\n".join(lines) + "\n"
 
 
-def column_names(prefix):
-    return ["%s%d" % (prefix, index) for index in range(COLUMNS)]
+def column_names(prefix, cell_map=None, drawn=None):
+    """Column subcircuit names; columns configured as the drawn one use it."""
+    names = []
+    for index in range(COLUMNS):
+        if drawn is not None and column_configs(cell_map, index) == column_configs(cell_map, drawn):
+            names.append(DRAWN)
+        else:
+            names.append("%s%d" % (prefix, index))
+    return names
 
 
-def columns_of(cell_map, prefix):
-    """Subcircuits of every column of a map, one per column."""
-    return "".join(column(name, [cell_map[row][index] for row in range(ROWS)])
-                   for index, name in enumerate(column_names(prefix)))
+def column_configs(cell_map, index):
+    return [cell_map[row][index] for row in range(ROWS)]
+
+
+def columns_of(cell_map, prefix, drawn=None):
+    """Subcircuits of the columns of a map that are not drawn, one per column."""
+    return "".join(column(name, column_configs(cell_map, index))
+                   for index, name in enumerate(column_names(prefix, cell_map, drawn))
+                   if name != DRAWN)

@@ -25,6 +25,7 @@ SOURCE   = 1e6        # ohm, keeps the inputs floating through one decision
 SAE_AT   = 0.2e-9     # s, sense enable edge at the buffer input
 SAMPLE   = 2.9e-9     # s, Q read just before the end of each run
 STOP     = 3.0e-9
+MAX_STEP = 20e-12     # s, moved the sigma by 0.2 % from a 10 ps step
 
 SEED_LINE   = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.M | re.I)
 SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
@@ -108,7 +109,7 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
         for i in range(count):
             control.append("alter vp%d dc = %g" % (i, level / 2))
             control.append("alter vn%d dc = %g" % (i, -level / 2))
-        control.append("tran 10p %g" % STOP)
+        control.append("tran 10p %g 0 %g" % (STOP, MAX_STEP))
         for i in range(count):
             control.append("meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE))
 
@@ -123,7 +124,7 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
                 "alter vn%d dc = $&down%d" % (i, i),
                 'echo "level_%d_%d = $&mid%d"' % (i, k, i),
             ]
-        control.append("tran 10p %g" % STOP)
+        control.append("tran 10p %g 0 %g" % (STOP, MAX_STEP))
         for i in range(count):
             control += [
                 "meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE),

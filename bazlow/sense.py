@@ -30,6 +30,7 @@ SIGMAS       = assign.SPLIT_SIGMAS
 
 RELEASE_NS = 2.0      # RST_N rises, well before the first CLK edge
 TAIL_NS    = 2.0      # after CLK falls, so that Q is read once SAE is low again
+READS      = 2        # the same cell is read again after a precharge
 MAX_STEP   = {1: "20p", 0: "40p"}
 SLOPE_PS   = 50.0     # window before SAE for the split slope
 
@@ -57,6 +58,7 @@ class Plan:
     bit: int
     column_configs: tuple
     row_configs: tuple
+    drawn: bool = False   # the read column is configured as the drawn one
 
     def word(self):
         """Checkerboard word held by the selected row."""
@@ -76,14 +78,19 @@ def choose(records, cell_map, mode, corner):
     if not (0 <= row < ROWS and 0 <= column < COLUMNS):
         raise BenchError("record %s %s points outside the array: row %d, column %d"
                          % (mode, corner, row, column))
+    configs = tuple(cell_map[index][column] for index in range(ROWS))
+    overall = records.get(("all", "ss"))
+    drawn = overall is not None and configs == tuple(
+        cell_map[index][overall.column] for index in range(ROWS))
     return Plan(
         mode=mode,
         corner=corner,
         row=row,
         column=column,
         bit=(pattern.checker(row) >> column) & 1,
-        column_configs=tuple(cell_map[index][column] for index in range(ROWS)),
+        column_configs=configs,
         row_configs=tuple(cell_map[row]),
+        drawn=drawn,
     )
 
 
@@ -222,14 +229,14 @@ def steps(name, start, edges):
     return "v%s %s_src 0 pwl(%s)" % (name, name, " ".join(points))
 
 
-def read_window(fast):
-    """CLK high phase of the read cycle, in ns."""
-    begin = timing.rise(fast, 1)
+def read_window(fast, cycle=1):
+    """CLK high phase of a read cycle, in ns."""
+    begin = timing.rise(fast, cycle)
     return begin, begin + timing.period(fast) / 2
 
 
 def stop_ns(fast):
-    return read_window(fast)[1] + TAIL_NS
+    return read_window(fast, READS)[1] + TAIL_NS
 
 
 # ------------------------------------------------------------------------------
@@ -237,12 +244,16 @@ def stop_ns(fast):
 # ------------------------------------------------------------------------------
 
 def deck(plan, fast, header, cells, buffers, devices=None):
-    """Read-path deck: one idle cycle with CLK running, then the read."""
+    """Read-path deck: one idle cycle with CLK running, then two reads of one cell.
+
+    A read that flips its cell after the sense amplifier has latched shows up
+    as a wrong Q at the end of the second read.
+    """
     fast = int(fast)
     row, column = plan.row, plan.column
     word = plan.word()
     half = timing.period(fast) / 2
-    column_name = "read_column"
+    column_name = netlist.DRAWN if plan.drawn else "read_column"
 
     lines = [
         "Bazlow sense margin, %s mode, %s, row %d column %d"
@@ -262,7 +273,8 @@ def deck(plan, fast, header, cells, buffers, devices=None):
     lines += [".include %s" % (CELLS / ("bitcell_%s.sp" % config)) for config in CONFIGS]
     if buffers:
         lines.append(".include %s" % buffers)
-    lines += ["", netlist.column(column_name, list(plan.column_configs))]
+    if not plan.drawn:
+        lines += ["", netlist.column(column_name, list(plan.column_configs))]
 
     # Supplies and inputs
     high = "{vdd}"
@@ -274,7 +286,7 @@ def deck(plan, fast, header, cells, buffers, devices=None):
         "* inputs through kit buffers",
     ]
     clock = []
-    for cycle in range(2):
+    for cycle in range(1 + READS):
         begin = timing.rise(fast, cycle)
         clock += [(begin, high), (begin + half, "0")]
     lines += [
@@ -308,9 +320,7 @@ def deck(plan, fast, header, cells, buffers, devices=None):
     previous = "wl%d" % row
     for index in range(COLUMNS):
         node = "ws%d" % index
-        lines.append("xseg%d %s %s sky130_fd_pr__res_generic_po w=%g l=%g" % (
-            index, previous, node, netlist.SEGMENT_WIDTH_UM, netlist.SEGMENT_LENGTH_UM))
-        lines.append("cseg%d %s 0 %gf" % (index, node, netlist.SEGMENT_WIRE_FF))
+        lines += netlist.segment("seg%d" % index, previous, node, "0")
         previous = node
     bitline = ROWS * netlist.BITLINE_CELL_FF + netlist.BITLINE_FOOT_FF
     for index in range(COLUMNS):
@@ -354,8 +364,8 @@ def deck(plan, fast, header, cells, buffers, devices=None):
     level = lambda bit: high if bit else "0"
     for index in range(ROWS):
         bit = plan.bit if index == row else 1 - plan.bit
-        cell = "xcolumn.xcell%d" % index
-        lines.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (cell, level(bit), cell, level(1 - bit)))
+        node = lambda net: netlist.inner("xcolumn", "xcell%d" % index, net, plan.drawn)
+        lines.append(".ic v(%s)=%s v(%s)=%s" % (node("q"), level(bit), node("qb"), level(1 - bit)))
     for index in range(COLUMNS):
         if index == column:
             continue
@@ -363,7 +373,8 @@ def deck(plan, fast, header, cells, buffers, devices=None):
         cell = "xrow%d" % index
         lines.append(".ic v(%s.q)=%s v(%s.qb)=%s v(bl%d)=%s v(blb%d)=%s" % (
             cell, level(bit), cell, level(1 - bit), index, high, index, high))
-    lines.append(".ic v(q)=%s v(xcolumn.xsense.qb)=%s" % (level(1 - plan.bit), level(plan.bit)))
+    lines.append(".ic v(q)=%s v(%s)=%s" % (
+        level(1 - plan.bit), netlist.inner("xcolumn", "xsense", "qb", plan.drawn), level(plan.bit)))
 
     saved = ["v(sae)", "v(wl%d)" % row, "v(ws%d)" % column,
              "v(xcolumn.bl)", "v(xcolumn.blb)", "v(q)"]
@@ -406,6 +417,7 @@ class Read:
     sense_at: float       # s, SAE rising through VDD/2
     open_at: float        # s, wordline at the decoder rising through VDD/2
     q: float              # V, output at the end of the run
+    kick: float           # V, fall of the high bitline from SAE to the end of the window
     time: numpy.ndarray
     trace: numpy.ndarray  # signed split against time
 
@@ -441,8 +453,11 @@ def extract(time, values, bit, vdd, begin, end):
     opened = waves.first_crossing(time, wordline, vdd / 2, True, begin, sense)
     trace = (bl - blb) if bit else (blb - bl)
     split = float(numpy.interp(sense, time, trace))
+    high = bl if bit else blb
+    after = (time >= sense) & (time <= end)
+    kick = float(numpy.interp(sense, time, high) - numpy.min(high[after])) if numpy.any(after) else 0.0
     return Read(split=split, sense_at=sense, open_at=opened, q=float(q[-1]),
-                time=time, trace=trace)
+                kick=kick, time=time, trace=trace)
 
 
 def check_output(read, bit, vdd):
@@ -516,7 +531,9 @@ def run(generated, env):
     time, values = waves.load(folder / WAVES, len(VECTORS))
     begin, end = (1e-9 * value for value in read_window(env["fast"]))
     read = extract(time, values, plan.bit, env["vdd"], begin, end)
-    check_output(read, plan.bit, env["vdd"])
+    begin, end = (1e-9 * value for value in read_window(env["fast"], READS))
+    again = extract(time, values, plan.bit, env["vdd"], begin, end)
+    check_output(again, plan.bit, env["vdd"])
 
     # Offset of the sense amplifier in the given netlist, with this run's draw
     amplifier = folder / "sense_amp.spice"
@@ -537,6 +554,8 @@ def run(generated, env):
         "split_mv": split_mv,
         "offset_sigma_mv": sigma,
         "margin_sigma": margin(split_mv, sigma),
+        "second_split_mv": 1e3 * again.split,
+        "kick_mv": 1e3 * read.kick,
         "sae_delay_ps": 1e12 * (read.sense_at - read.open_at),
         "sae_delay_6sigma_ps": 1e12 * read.time_to(SIGMAS * sigma * 1e-3),
     }
@@ -555,8 +574,8 @@ def main(argv=None):
         return 1
     for note in notes:
         print("# " + note)
-    for name in ("split_mv", "offset_sigma_mv", "margin_sigma", "sae_delay_ps",
-                 "sae_delay_6sigma_ps"):
+    for name in ("split_mv", "second_split_mv", "kick_mv", "offset_sigma_mv", "margin_sigma",
+                 "sae_delay_ps", "sae_delay_6sigma_ps"):
         print("%s = %.4g" % (name, figures[name]))
     return 0
 

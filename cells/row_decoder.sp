@@ -113,113 +113,113 @@ XPPH3I  ph3    ph3_n  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.
 
 XNR0L   wlb0   pl0    wls0   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR0H   wls0   ph0    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR0L   wlb0   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR0H   wlb0   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR0L   wlb0   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR0H   wlb0   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND0    WL0    wlb0   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD0    WL0    wlb0   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR1L   wlb1   pl1    wls1   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR1H   wls1   ph0    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR1L   wlb1   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR1H   wlb1   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR1L   wlb1   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR1H   wlb1   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND1    WL1    wlb1   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD1    WL1    wlb1   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR2L   wlb2   pl2    wls2   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR2H   wls2   ph0    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR2L   wlb2   pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR2H   wlb2   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR2L   wlb2   pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR2H   wlb2   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND2    WL2    wlb2   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD2    WL2    wlb2   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR3L   wlb3   pl3    wls3   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR3H   wls3   ph0    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR3L   wlb3   pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR3H   wlb3   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR3L   wlb3   pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR3H   wlb3   ph0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND3    WL3    wlb3   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD3    WL3    wlb3   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR4L   wlb4   pl0    wls4   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR4H   wls4   ph1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR4L   wlb4   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR4H   wlb4   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR4L   wlb4   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR4H   wlb4   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND4    WL4    wlb4   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD4    WL4    wlb4   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR5L   wlb5   pl1    wls5   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR5H   wls5   ph1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR5L   wlb5   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR5H   wlb5   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR5L   wlb5   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR5H   wlb5   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND5    WL5    wlb5   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD5    WL5    wlb5   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR6L   wlb6   pl2    wls6   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR6H   wls6   ph1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR6L   wlb6   pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR6H   wlb6   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR6L   wlb6   pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR6H   wlb6   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND6    WL6    wlb6   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD6    WL6    wlb6   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR7L   wlb7   pl3    wls7   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR7H   wls7   ph1    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR7L   wlb7   pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR7H   wlb7   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR7L   wlb7   pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR7H   wlb7   ph1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND7    WL7    wlb7   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD7    WL7    wlb7   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR8L   wlb8   pl0    wls8   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR8H   wls8   ph2    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR8L   wlb8   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR8H   wlb8   ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR8L   wlb8   pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR8H   wlb8   ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND8    WL8    wlb8   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD8    WL8    wlb8   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR9L   wlb9   pl1    wls9   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR9H   wls9   ph2    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR9L   wlb9   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR9H   wlb9   ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR9L   wlb9   pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR9H   wlb9   ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND9    WL9    wlb9   VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD9    WL9    wlb9   VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR10L  wlb10  pl2    wls10  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR10H  wls10  ph2    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR10L  wlb10  pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR10H  wlb10  ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR10L  wlb10  pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR10H  wlb10  ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND10   WL10   wlb10  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD10   WL10   wlb10  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR11L  wlb11  pl3    wls11  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR11H  wls11  ph2    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR11L  wlb11  pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR11H  wlb11  ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR11L  wlb11  pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR11H  wlb11  ph2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND11   WL11   wlb11  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD11   WL11   wlb11  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR12L  wlb12  pl0    wls12  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR12H  wls12  ph3    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR12L  wlb12  pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR12H  wlb12  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR12L  wlb12  pl0    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR12H  wlb12  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND12   WL12   wlb12  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD12   WL12   wlb12  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR13L  wlb13  pl1    wls13  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR13H  wls13  ph3    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR13L  wlb13  pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR13H  wlb13  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR13L  wlb13  pl1    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR13H  wlb13  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND13   WL13   wlb13  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD13   WL13   wlb13  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR14L  wlb14  pl2    wls14  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR14H  wls14  ph3    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR14L  wlb14  pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR14H  wlb14  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR14L  wlb14  pl2    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR14H  wlb14  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND14   WL14   wlb14  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD14   WL14   wlb14  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 
 XNR15L  wlb15  pl3    wls15  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
 XNR15H  wls15  ph3    VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ two in series into the 8 um driver gate
-XPR15L  wlb15  pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
-XPR15H  wlb15  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ turns the driver off, on in standby
+XPR15L  wlb15  pl3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
+XPR15H  wlb15  ph3    VDD    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line fast after a read, on in standby
 XND15   WL15   wlb15  VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ closes the line at the read strobe
 XPD15   WL15   wlb15  VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 32 access gates behind 12.8 kohm of poly
 

@@ -2,9 +2,11 @@
 // controller.sv          access timing, input latches and sense delay
 // ------------------------------------------------------------------------------
 
-// Each tap gives the wordline about twice the read delay of the slowest cell
-// before sae, at every corner: 3 stages in fast mode and 4 in low mode. Longer
-// taps only discharge the read bitline further and cost power and access time.
+// Each sense tap gives the wordline about twice the read delay of the slowest
+// cell before sae, at every corner: 3 stages in fast mode and 4 in low mode.
+// A read stops its wordline one stage before the sense tap, so that the far
+// end of the line is low as sae rises and the sense amplifier's kick and the
+// next precharge meet a closed cell.
 module controller #(
     parameter int FAST_STAGES = 3,
     parameter int LOW_STAGES  = 4
@@ -27,10 +29,11 @@ module controller #(
     if (FAST_STAGES < 1 || LOW_STAGES < 1)
         $error("controller: each tap needs at least one stage");
 
-    // Both taps share one chain, which is as long as the later tap.
+    // Both stop taps share one chain, which ends one stage before the later
+    // sense tap. The last stage follows the mux, so it serves both modes.
     localparam int STAGES = FAST_STAGES > LOW_STAGES ? FAST_STAGES : LOW_STAGES;
-
-    logic [STAGES:0]     chain;
+    logic [STAGES-1:0]   chain;
+    logic                stop;
     logic                tap;
     logic                gate_n;
     logic                ce_l, we_l, rst_l;
@@ -39,18 +42,16 @@ module controller #(
     logic                pch, wde_n, sae_n;
 
     // ------------------------------------------------------------------------
-    // Sense delay chain and mode tap
+    // Sense delay chain, stop and sense taps
     // ------------------------------------------------------------------------
-
     assign chain[0] = CLK;
-
-    for (genvar i = 0; i < STAGES; i++) begin : delay
+    for (genvar i = 0; i < STAGES - 1; i++) begin : delay
         sky130_fd_sc_hd__dlygate4sd1_1 stage (.A(chain[i]), .X(chain[i+1]));
     end
-
-    sky130_fd_sc_hd__mux2_1 tap_mux (
-        .A0(chain[LOW_STAGES]), .A1(chain[FAST_STAGES]), .S(FAST), .X(tap)
+    sky130_fd_sc_hd__mux2_1 stop_mux (
+        .A0(chain[LOW_STAGES-1]), .A1(chain[FAST_STAGES-1]), .S(FAST), .X(stop)
     );
+    sky130_fd_sc_hd__dlygate4sd1_1 sense_stage (.A(stop), .X(tap));
 
     // ------------------------------------------------------------------------
     // Input latches
@@ -91,9 +92,10 @@ module controller #(
     sky130_fd_sc_hd__nand2_8 pch_gate  (.A(CLK), .B(enable), .Y(pch));
     sky130_fd_sc_hd__inv_16  pch_drive (.A(pch), .Y(PCH_N));
 
-    // A read closes the wordline as the tap fires the sense amplifier.
-    sky130_fd_sc_hd__nand2_1 wl_stop  (.A(tap), .B(read), .Y(hold_n));
-    sky130_fd_sc_hd__and3_1  wl_drive (.A(hold_n), .B(enable), .C(CLK), .X(WL_EN));
+    // A read closes the wordline one stage before the tap fires the sense
+    // amplifier.
+    sky130_fd_sc_hd__nand2_1 wl_stop  (.A(stop), .B(read), .Y(hold_n));
+    sky130_fd_sc_hd__and3_4  wl_drive (.A(hold_n), .B(enable), .C(CLK), .X(WL_EN));
 
     sky130_fd_sc_hd__nand2_1 wde_gate  (.A(CLK), .B(write), .Y(wde_n));
     sky130_fd_sc_hd__inv_6   wde_drive (.A(wde_n), .Y(WDE));

@@ -230,8 +230,8 @@ class RecordedCell(unittest.TestCase):
         self.assertEqual(levels[0], fast)
         self.assertEqual(sum(bit << index for index, bit in enumerate(levels[1:])), row)
 
-        # Poly wordline starts at that decoder output and feeds the row
-        self.assertEqual(instance(text, "xseg0")[:2], ["wl%d" % row, "ws0"])
+        # Strapped wordline starts at that decoder output and feeds the row
+        self.assertEqual(instance(text, "rseg0")[:2], ["wl%d" % row, "ws0"])
         for index in range(COLUMNS):
             if index == column:
                 self.assertIsNone(re.search(r"^xrow%d\s" % index, text, re.M))
@@ -249,13 +249,18 @@ class RecordedCell(unittest.TestCase):
         self.assertIn("save v(sae) v(wl%d) v(ws%d) v(xcolumn.bl) v(xcolumn.blb) v(q)"
                       % (row, column), text)
 
-        # Configurations of the column from the cell map
-        body = text.split(".subckt read_column")[1].split(".ends read_column")[0]
-        for index in range(ROWS):
-            match = re.search(r"^xcell%d BL BLB WL%d VCELL VSS bitcell_(c\d)$"
-                              % (index, index), body, re.M)
-            self.assertIsNotNone(match)
-            self.assertEqual(match.group(1), self.cell_map[index][column])
+        # Configurations of the column from the cell map, or the drawn column
+        # where the read column is configured as the drawn one
+        if plan.drawn:
+            self.assertEqual(pins[-1], netlist.DRAWN)
+            self.assertNotIn(".subckt read_column", text)
+        else:
+            body = text.split(".subckt read_column")[1].split(".ends read_column")[0]
+            for index in range(ROWS):
+                match = re.search(r"^xcell%d BL BLB WL%d VCELL VSS bitcell_(c\d)$"
+                                  % (index, index), body, re.M)
+                self.assertIsNotNone(match)
+                self.assertEqual(match.group(1), self.cell_map[index][column])
 
         # Stored data: the read cell holds its checkerboard bit, the rest of
         # its column the inverse
@@ -263,8 +268,8 @@ class RecordedCell(unittest.TestCase):
         self.assertEqual(plan.bit, bit)
         for index in range(ROWS):
             stored = bit if index == row else 1 - bit
-            self.assertIn(".ic v(xcolumn.xcell%d.q)=%s" % (index, "{vdd}" if stored else "0"),
-                          text)
+            node = "xcolumn.xcell%d%sq" % (index, "_" if plan.drawn else ".")
+            self.assertIn(".ic v(%s)=%s" % (node, "{vdd}" if stored else "0"), text)
 
 
 # ------------------------------------------------------------------------------
@@ -296,8 +301,8 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
         with self.assertRaises(sense.BenchError):
             sense.count_devices(["xtop a b missing"], library)
 
-    # Controller, decoder, 31 cells, column periphery, 16 wordline segments,
-    # one buf_2 and four buf_1, and the lumped gate loads
+    # Controller, decoder, 31 cells, column periphery, one buf_2 and four
+    # buf_1, and the lumped gate loads; the strap segments are no kit devices
     def test_read_path_deck(self):
         plan = sense.target(SLOWEST, CELL_MAP, "fast", "ss")
         library = {}
@@ -307,7 +312,7 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
             ["x1 row_decoder", "x2 precharge", "x3 write_driver", "x4 sense_amp"], library)
         lumped = sum(len(sense.gate_loads((sense.CELLS / (cell + ".sp")).read_text(), pin, 15, "g"))
                      for pin, cell in sense.CONTROLS)
-        expected = 652 + periphery + 31 * 6 + 16 + 6 + 4 * 4 + lumped
+        expected = 652 + periphery + 31 * 6 + 6 + 4 * 4 + lumped
         self.assertEqual(sense.build(plan, 1, "h", "c", "b", self.library(652))[1], expected)
 
     def test_deck_over_budget_fails(self):
@@ -326,6 +331,11 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
                  "bitcell_c1", "bitcell_c2", "bitcell_c3", "precharge", "write_driver",
                  "sense_amp", "row_decoder"]
         parts += [(sense.CELLS / (name + ".sp")).read_text() for name in names]
+        cell_map = netlist.read_map(CELL_MAP)
+        overall = [line.split() for line in SLOWEST.read_text().splitlines()
+                   if line.startswith("all")][0]
+        parts.append(netlist.column(netlist.DRAWN, netlist.column_configs(cell_map, int(overall[3])),
+                                    wire=False))
         return parts
 
     PRECHARGE = """
