@@ -36,12 +36,12 @@ def nominal(fast=FAST):
         start = edge(index)
         edges[name] += [(start + rise, 1), ((edge(index, True) if from_fall else start) + fall, 0)]
 
-    # read of word 5, closed by sae
+    # read of word 5, closed a stage before sae
     read = control.READ
     pulse("pch_n", read, 0.3, 0.2)
-    pulse("wl_en", read, 0.4, 1.5, from_fall=False)
-    pulse("wl5", read, 0.7, 1.75, from_fall=False)
-    pulse("wl5_15", read, 0.9, 1.95, from_fall=False)
+    pulse("wl_en", read, 0.4, 1.25, from_fall=False)
+    pulse("wl5", read, 0.7, 1.35, from_fall=False)
+    pulse("wl5_15", read, 0.9, 1.62, from_fall=False)
     pulse("sae", read, 1.6, 0.3)
 
     # writes of words 3 and 12
@@ -105,9 +105,14 @@ class KnownAnswer(unittest.TestCase):
 
     def test_read_path(self):
         expected = {"clk_to_wl_en_ns": 0.4, "clk_to_wordline_ns": 0.7, "clk_to_far_ns": 0.9,
-                    "clk_to_sae_ns": 1.6, "wordline_to_sae_ns": 0.9, "sae_to_close_ns": 0.15}
+                    "clk_to_sae_ns": 1.6, "wordline_to_sae_ns": 0.9, "sae_to_close_ns": -0.25}
         for name, value in expected.items():
             self.assertAlmostEqual(self.figures[name], value, places=3, msg=name)
+
+    # The far end crosses VDD/2 at 1.62 ns and VDD/10 0.04 ns later, 0.06 ns
+    # after sae
+    def test_far_wordline_low_after_sae(self):
+        self.assertAlmostEqual(self.figures["sae_to_far_low_ns"], 0.06, places=3)
 
     # pch_n at VDD/2 at 0.3 ns, the wordline at VDD/10 at 0.7 - 0.4 x 0.1 ns
     def test_precharge_lead(self):
@@ -128,6 +133,13 @@ class KnownAnswer(unittest.TestCase):
 
 
 class Faults(unittest.TestCase):
+
+    def test_far_wordline_open_after_sae_fails(self):
+        edges = nominal()
+        move(edges, "wl5_15", 1, clock_edge(control.READ) + 1.95)
+        figures, failures = control.measure(render(edges), FAST, VDD, 0.6)
+        self.assertAlmostEqual(figures["sae_to_far_low_ns"], 0.39, places=3)
+        self.assertTrue(any("sae_to_far_low_ns" in text for text in failures))
 
     def test_sae_before_wordline_is_negative(self):
         edges = nominal()
