@@ -17,9 +17,16 @@ LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
 # Complement node of the sense amplifier's output latch
 LATCH_COMPLEMENT = "qb"
 
-# Largest time step by mode, in ns. Between edges the circuit is quiet, and
-# these steps moved access time and power by less than 1 % from a 0.2 ns step.
-MAX_STEP_NS = {1: 1.0, 0: 1.0}
+# Device bypass skips the evaluation of devices whose terminals have not moved.
+# On 24 cycles at tt it ran 20 % faster and moved access by 0.2 % and power by
+# 0.01 %.
+BYPASS = ".option bypass=1"
+
+# Largest time step by mode, in ns. In fast mode 1 ns moved access and power by
+# less than 0.1 % from a 0.2 ns step. In low mode the delay chain's slow edges
+# at 1.35 V need the small step: 0.5, 1 and 2 ns moved access by 3.0, 2.5 and
+# 3.6 % at ss.
+MAX_STEP_NS = {1: 1.0, 0: 0.2}
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__buf_1"
@@ -180,6 +187,7 @@ def deck():
     lines += [
         "",
         spice.SOLVER,
+        BYPASS,
         ".tran 100p {tstop} 0 {step}",
         "",
     ] + spice.control_tail(saved, "macro.data")

@@ -46,13 +46,14 @@ def deck(column_netlist=None):
     supplies = "\n".join("%s %s_net 0 {vdd}" % (source, source) for _, source in BLOCKS)
     text = text.replace("vmacro vdd_macro 0 {vdd}", supplies + "\n" + SPLIT_TOP)
     text = text.replace(".param period", ".param fast = 1\n.param period", 1)
+    text = text.replace(".include ", ".include %s/" % spice.ROOT)
     if column_netlist:
-        text = text.replace(".include generated/slow_column.sp", ".include %s" % column_netlist)
+        text = text.replace(".include %s/generated/slow_column.sp" % spice.ROOT,
+                            ".include %s" % column_netlist)
     saved = ["v(clk)"] + ["v(q%d)" % bit for bit in range(16)]
     saved += ["i(%s)" % source for _, source in BLOCKS]
     head = text.split(".control")[0]
-    text = head + "\n".join(spice.control_tail(saved, "power.data")) + "\n"
-    return text.replace(".include ", ".include %s/" % spice.ROOT)
+    return head + "\n".join(spice.control_tail(saved, "power.data")) + "\n"
 
 
 def breakdown(folder, vdd):

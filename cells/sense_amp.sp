@@ -9,18 +9,19 @@
 xntl  tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * input pair
-* 3 um by 0.4 um, offset sigma about 7 mV with the latch; a wider pair kicks
-* the floating bitlines down by up to half of VDD and costs read power
-xnis  ds BL  tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.5 um by 0.4 um, offset sigma about 10 mV with the latch against a split of
+* hundreds of mV; its gate is most of the sense amplifier's load on the
+* bitline, and a wider pair kicks the floating bitlines down further
+xnis  ds BL  tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * same as the BL input device
-xnir  dr BLB tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnir  dr BLB tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cross-coupled latch
-* 3 um by 0.3 um, because with the inputs at VDD this pair refers to the input at
-* a gain above one and sets most of the offset
-xnls  sn rn ds VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.5 um by 0.3 um, on the input pair's diffusion; with the inputs at VDD this
+* pair refers to the input at a gain above one and sets most of the offset
+xnls  sn rn ds VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * same as the S side latch nfet
-xnlr  rn sn dr VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnlr  rn sn dr VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lvt at its 0.35 um minimum length, because with a standard pfet the two
 * thresholds add up to more than 1.35 V at ss, cold, and the latch hangs near
 * its trip point long enough for the output latch to bias the decision

@@ -12,15 +12,18 @@ Bazlow controller timing
 The controller makes PCH_N, WL_EN, WDE and SAE from CLK. At the rising edge
 the input latches close, PCH_N rises and WL_EN rises through one gate. SAE
 rises after a tap of a chain of sky130_fd_sc_hd__dlygate4sd1 cells, 3 stages
-in fast mode and 4 in low mode, picked by FAST. A read closes the wordline as
-SAE rises. The latch gate is CLK or the tap, so the input latches reopen only
-when the tap falls after CLK has fallen, by which time WDE and every wordline
-are low. RST_N holds PCH_N low and every wordline low.
+in fast mode and 4 in low mode, picked by FAST. A read stops WL_EN one stage
+earlier, at the stop tap, so that the far end of the strapped wordline is
+below VDD/10 within 0.1 ns of SAE rising and the bitlines float while the
+sense amplifier kicks them. The latch gate is CLK or the sense tap, so the
+input latches reopen only when the tap falls after CLK has fallen, by which
+time WDE and every wordline are low. RST_N holds PCH_N low and every wordline
+low.
 
 Each tap gives the wordline about twice the read delay of the slowest cell
 recorded by ``make assign`` for the same mode and corner before SAE rises. The
 bench below fails a run where the wordline-to-SAE time is under 1.5 times
-that delay.
+that delay, or where the far wordline is still above VDD/10 0.1 ns after SAE.
 
 2. Timing
 =========

@@ -145,3 +145,52 @@ read just before it, so only the reads there follow inverse data. This comes
 from the order that lets every read flip every Q bit with a checkerboard.
 Every write of the first pass, where the checkerboard goes into words 0 to 15
 in order, follows a write of inverse data.
+
+3. Repairs of the first cut
+===========================
+
+A review of the first cut, which ran every row at its five corners on the
+schematic, found four more cases. Each was repaired in the design or in a
+bench, and each repair is covered as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - A read that flips its cell after the sense amplifier has latched
+       passes every row, because every read of the macro pattern is
+       followed by a write to the same word and the sense bench read once.
+     - The sense bench reads its cell a second time after a precharge, in
+       the next cycle, and fails when Q after that read is not the stored
+       value. Its second split is printed as ``second_split_mv``.
+     - sense_fast and sense_low at every corner with their mismatch samples.
+       In the run of section 4 the second split was within 1.5 % of the
+       first at ss in both modes.
+   * - R12
+     - The read wordline stayed open 0.55 to 0.67 ns after SAE at the far
+       column at ff and sf, 1.98 V, 125 C with high poly resistance, so the
+       sense amplifier's kick and the next precharge met an open cell.
+     - Every wordline is strapped by metal 3 with a contact in each cell, so
+       a segment is a few ohms where the poly line was 1.6 kohm. A read stops
+       the wordline one delay stage before SAE rises, and the row gate
+       pull-ups are 2 um, so the line falls faster.
+     - The controller timing bench fails a run where the far wordline is
+       above VDD/10 more than 0.1 ns after SAE (``sae_to_far_low_ns``), and
+       its tests plant a late far wordline. Section 4 gives the figures.
+   * - R13
+     - Active power had 2 % of margin on the schematic, before the drawn
+       column's own bitline capacitance.
+     - See section 4 for the breakdown by block and the changes.
+     - active_power at tt on the macro with the extracted column.
+   * - R14
+     - The locked corners pair fast transistors with low poly resistance
+       only, while the worst sense case is the fastest delay chain against
+       the slowest wordline.
+     - The sense and controller timing benches were run at ff with high
+       resistance and capacitance at 1.35 V and 1.98 V, hot and cold.
+     - The crossings table of the Bazlow corners and crossings document.

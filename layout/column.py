@@ -731,7 +731,7 @@ def sense_amp_cell(layout):
     SAE_BAR      = (5.19, 5.46)
     RESET_PFET   = (5.65, 6.07)
     LATCH_PFET   = (6.54, 7.54)
-    INPUT_NFET   = (8.39, 11.39)
+    INPUT_NFET   = (8.39, 9.89)
     TAIL_NFET    = (11.94, 12.67)
     TOP_TAP      = (12.94, 13.24)
     HEIGHT       = 13.49
@@ -820,7 +820,8 @@ def sense_amp_cell(layout):
         pair(cell, "poly", input_gate[0], input_bottom - 0.13, input_gate[1], input_top + 0.44)
         pair_at(diff_column, cell, sn_x, input_bottom, input_top)
         pair_at(diff_column, cell, ds_x, input_bottom, input_top)
-        diff_column(cell, tail_x, input_bottom, input_top)
+        # the tail contacts start higher to clear the ds stubs below the strip
+        diff_column(cell, tail_x, input_bottom + 0.14, input_top)
         box(cell, "nsdm", 0.815, input_bottom - 0.125, mirror(0.815), TAIL_NFET[1] + 0.125)
 
         # bitlines to the input gates

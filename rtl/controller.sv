@@ -89,8 +89,8 @@ module controller #(
     // Strobes
     // ------------------------------------------------------------------------
 
-    sky130_fd_sc_hd__nand2_8 pch_gate  (.A(CLK), .B(enable), .Y(pch));
-    sky130_fd_sc_hd__inv_16  pch_drive (.A(pch), .Y(PCH_N));
+    sky130_fd_sc_hd__nand2_4 pch_gate  (.A(CLK), .B(enable), .Y(pch));
+    sky130_fd_sc_hd__inv_8   pch_drive (.A(pch), .Y(PCH_N));
 
     // A read closes the wordline one stage before the tap fires the sense
     // amplifier.
