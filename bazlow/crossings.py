@@ -44,6 +44,7 @@ def sense_environment(name, process, temp, vdd, fast, rescap, folder, column):
     entry = dict(spice.corner(process), vdd=vdd, temp=temp)
     if rescap:
         entry.update(res=rescap, cap=rescap)
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(entry, mismatch=True) + ".option seed=%d\n" % SEED)

@@ -11,8 +11,8 @@ Bazlow controller timing
 
 The controller makes PCH_N, WL_EN, WDE and SAE from CLK. At the rising edge
 the input latches close, PCH_N rises and WL_EN rises through one gate. SAE
-rises after a tap of a chain of sky130_fd_sc_hd__dlygate4sd1 cells, 3 stages
-in fast mode and 4 in low mode, picked by FAST. A read stops WL_EN one stage
+rises after a tap of a chain of sky130_fd_sc_hd__dlygate4sd1 cells, 2 stages
+in fast mode and 3 in low mode, picked by FAST. A read stops WL_EN one stage
 earlier, at the stop tap, so that the far end of the strapped wordline is
 below VDD/10 within 0.1 ns of SAE rising and the bitlines float while the
 sense amplifier kicks them. The latch gate is CLK or the sense tap, so the

@@ -2,14 +2,15 @@
 // controller.sv          access timing, input latches and sense delay
 // ------------------------------------------------------------------------------
 
-// Each sense tap gives the wordline about twice the read delay of the slowest
-// cell before sae, at every corner: 3 stages in fast mode and 4 in low mode.
-// A read stops its wordline one stage before the sense tap, so that the far
-// end of the line is low as sae rises and the sense amplifier's kick and the
-// next precharge meet a closed cell.
+// A read opens its wordline for one stage of the delay chain in fast mode and
+// two in low mode, several times the read delay of the slowest cell at every
+// corner, and stops it one stage before the sense tap, so that the far end of
+// the line is low as sae rises and the sense amplifier's kick and the next
+// precharge meet a closed cell. The short pulse keeps the read bitline from
+// a full swing, which the precharge would otherwise restore every read.
 module controller #(
-    parameter int FAST_STAGES = 3,
-    parameter int LOW_STAGES  = 4
+    parameter int FAST_STAGES = 2,
+    parameter int LOW_STAGES  = 3
 ) (
     input  logic        CLK,
     input  logic        RST_N,
