@@ -128,9 +128,11 @@ fs_1v35    125 C        0.804            0.682           0.095         1.68
 ---------------
 
 No block stopped working or missed a budget at these crossings. The figures
-are those of the sense amplifier and precharge as resized for active power
-(input pair and latch nfets 3 um, precharge pull-ups 0.84 um), whose offset
-sigma is 7.4 mV at ss, -40 C, 1.62 V (``make assign``).
+above are those of the earlier sense amplifier (input pair and latch nfets
+3 um) on the unstrapped wordline. The sense amplifier now has 1.5 um pairs,
+with an offset sigma of 12.6 mV at ss, -40 C, 1.62 V (``make assign``), and
+the blocks bench was rerun on it at the crossings of the Bazlow corners and
+crossings document, where every budget is met.
 
 Q falls 15 % to 20 % later than it rises, because a falling Q passes through
 both NAND gates of the output latch.

@@ -30,38 +30,40 @@ that delay, or where the far wordline is still above VDD/10 0.1 ns after SAE.
 
 The figures below come from ``python3 -m bazlow.control_timing`` on the
 synthesized controller, the row decoder and the wordline, control and data
-loads of the array, the column gates lumped from the cell files (1,239
-MOSFETs and 256 poly resistors). Each run is
+loads of the array, the column gates lumped from the cell files (1205
+MOSFETs and 256 wordline strap resistors). Each run is
 ``python3 -m bazlow.control_timing --corner X --vdd V --temp T --fast F``
-with the corner, supply and temperature of its row. Times are in ns
-from CLK rising at the controller pin. The run reads word 5, writes word 3,
-and changes A to 12 and inverts D one hold time after that write's rising
-edge, while CLK is still high. The last two columns give how long after every
-wordline the data and address latch outputs move at the end of that write.
+with the corner, supply and temperature of its row, on the design of commit
+"Shorten the read wordline pulse to one delay stage in fast mode and two in
+low mode". Times are in ns from CLK rising at the controller pin. The run
+reads word 5, writes word 3, and changes A to 12 and inverts D one hold time
+after that write's rising edge, while CLK is still high. The far wordline
+column gives how long after SAE the far end of the read wordline falls below
+VDD/10 (0 where it is below before SAE). The last two columns give how long
+after every wordline the data and address latch outputs move at the end of
+that write.
 
-=====================  ======  ======  ======  ======  ======  ========  ======  =======
-Run (corner, V, C,     WL_EN   WL      WL far  SAE     WL to   PCH_N     D_L     A_L
-mode)                                                  SAE     lead      after   after
-                                                                         WL      WL
-=====================  ======  ======  ======  ======  ======  ========  ======  =======
-tt 1.80 25 fast        0.274   0.457   0.625   0.822   0.364   0.287     0.358   0.352
-ss 1.62 -40 fast       0.474   0.771   0.977   1.370   0.598   0.498     0.984   0.980
-ff 1.98 125 fast       0.217   0.380   0.529   0.636   0.257   0.240     0.138   0.135
-ff 1.98 -40 fast       0.203   0.349   0.479   0.579   0.230   0.226     0.197   0.192
-fs 1.62 125 fast       0.340   0.585   0.767   1.050   0.464   0.370     0.441   0.437
-ss 1.35 -40 low        1.090   1.820   2.050   3.470   1.650   1.170     3.720   3.710
-ff 1.65 -40 low        0.286   0.518   0.647   0.949   0.431   0.328     0.569   0.563
-fs 1.35 125 low        0.522   0.907   1.090   1.780   0.875   0.573     1.160   1.150
-sf 1.35 125 low        0.484   0.854   1.050   1.710   0.858   0.529     1.380   1.370
-=====================  ======  ======  ======  ======  ======  ========  ======  =======
+=====================  ======  ======  ======  ======  ======  ========  ========  ======  =======
+Run (corner, V, C,     WL_EN   WL      WL far  SAE     WL to   Far WL    PCH_N     D_L     A_L
+mode)                                                  SAE     after     lead      after   after
+                                                               SAE                 WL      WL
+=====================  ======  ======  ======  ======  ======  ========  ========  ======  =======
+tt 1.80 25 fast        0.225   0.452   0.452   0.682   0.230   0.046     0.240     0.617   0.614
+ss 1.62 -40 fast       0.349   0.698   0.698   1.12    0.419   0.027     0.355     1.22    1.22
+ff 1.98 125 fast       0.178   0.393   0.393   0.532   0.139   0.042     0.211     0.372   0.367
+ff 1.98 -40 fast       0.150   0.349   0.349   0.479   0.130   0.047     0.182     0.377   0.375
+fs 1.62 125 fast       0.310   0.595   0.595   0.870   0.275   0.031     0.342     0.718   0.713
+sf 1.62 125 fast       0.276   0.567   0.567   0.811   0.243   0.042     0.307     0.789   0.783
+ss 1.35 -40 low        0.733   1.51    1.51    2.91    1.40    0.000     0.725     3.59    3.58
+ff 1.65 -40 low        0.215   0.506   0.506   0.814   0.308   0.072     0.269     0.714   0.713
+fs 1.35 125 low        0.487   0.908   0.908   1.53    0.620   0.000     0.530     1.37    1.36
+sf 1.35 125 low        0.419   0.862   0.862   1.46    0.601   0.046     0.467     1.57    1.57
+=====================  ======  ======  ======  ======  ======  ========  ========  ======  =======
 
-Precharge is off at least 0.22 ns before any wordline rises in every run,
-against the 0.1 ns required at ff, -40 C, 1.98 V. Wordline 12 stays below
-20 uV until the next rising edge in every run, and every other unselected
-wordline below 1.4 mV, so the inputs changed while CLK is high reach neither
-a wordline nor the write drivers. In the reset cycle PCH_N stays below 1 mV
-and every wordline below 1 uV. No run broke a bound of the bench, and each
-took 37 to 102 s of ngspice CPU time.
+Precharge is off at least 0.18 ns before any wordline rises in every run,
+against the 0.1 ns required, and the far wordline of a read is below VDD/10
+at most 0.072 ns after SAE, against the 0.1 ns required. No run broke a bound
+of the bench, and each took 71 to 122 s of ngspice CPU time.
 
 The ff, -40 C, 1.98 V and ff, -40 C, 1.65 V runs are crossings outside the
 signoff corners. Their wordline-to-SAE bound was taken from the ff record of

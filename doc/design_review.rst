@@ -185,7 +185,10 @@ bench, and each repair is covered as listed below.
    * - R13
      - Active power had 2 % of margin on the schematic, before the drawn
        column's own bitline capacitance.
-     - See section 4 for the breakdown by block and the changes.
+     - The sense amplifier's pairs were halved, the precharge driver
+       downsized and the read wordline pulse shortened. Active power is
+       0.585 mW, above the 0.54 mW aim and below the 0.6 mW limit, and this
+       case stays open (section 4).
      - active_power at tt on the macro with the extracted column.
    * - R14
      - The locked corners pair fast transistors with low poly resistance
@@ -194,3 +197,46 @@ bench, and each repair is covered as listed below.
      - The sense and controller timing benches were run at ff with high
        resistance and capacitance at 1.35 V and 1.98 V, hot and cold.
      - The crossings table of the Bazlow corners and crossings document.
+
+4. Figures of the repairs
+=========================
+
+The controller timing runs of the Bazlow controller timing document, section
+2, give the far wordline of a read below VDD/10 at most 0.072 ns after SAE
+(ff, -40 C, 1.65 V, low mode), and 0.042 ns at ff and 0.046 ns at tt. At
+ff, 125 C, 1.98 V with high resistance and capacitance, the run of the
+corners and crossings document gives 0.042 ns, against 0.55 to 0.67 ns in
+the first cut.
+
+The sense amplifier's kick, the fall of the floating high bitline from SAE
+to the end of the read, is printed by the sense bench as ``kick_mv``. Its
+largest value over the crossings is 258 mV at ff, 125 C, 1.98 V with high
+resistance, and at ss, -40 C, 1.62 V it is 180 mV (``signoff sim
+signoff/bazlow.toml sense --corner ss`` on the design of commit "Shorten the
+read wordline pulse to one delay stage in fast mode and two in low mode").
+The same run gives a margin of at least 95.8 sigma in fast mode and 94.2
+sigma in low mode at 1.35 V, the mode where the split was smallest in the
+first cut, and a second split within 1.5 % of the first.
+
+Active power by block is listed below, from ``python3 -m bazlow.power
+--corner tt --column build/extracted/slow_column.spice``, which runs the
+macro deck at tt, 1.8 V, 100 MHz with each block on its own supply and the
+drawn column's extraction, and takes the same window as the macro bench.
+Each column is one run of the design named in its heading.
+
+==================================  ===========  ==============  ==============
+Block                               Strapped     Pairs halved,   Read pulse
+                                    wordline     driver          one stage
+                                    and c1 map   downsized       shorter
+==================================  ===========  ==============  ==============
+Controller                          0.220 mW     0.211 mW        0.210 mW
+Row decoder                         0.046 mW     0.047 mW        0.048 mW
+Cells                               0.013 mW     0.011 mW        0.011 mW
+Precharge                           0.167 mW     0.152 mW        0.150 mW
+Write drivers, sense amplifiers     0.198 mW     0.167 mW        0.167 mW
+Total                               0.644 mW     0.588 mW        0.585 mW
+==================================  ===========  ==============  ==============
+
+The first column is the design with the strapped wordline and the c1 map
+before the sense amplifier was resized. The reasons why the total stays
+above 0.54 mW are given in the Bazlow design failures document, section 13.

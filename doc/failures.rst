@@ -89,3 +89,68 @@ passes 25 mV within a few picoseconds at every corner, so the split at SAE
 was 0.15 mV at ss, 1.62 V. The sense-time steps now keep every wordline
 closed and step one bitline through a small coupling capacitor driven by a
 kit buffer, scaled by a probe run to 25 mV.
+
+8. Read wordline open after sense enable
+========================================
+
+At ff and sf, 1.98 V, 125 C with high poly resistance, the far end of a read
+wordline stayed open 0.55 to 0.67 ns after SAE, because WL_EN ended at the
+sense tap and 12.8 kohm of poly wordline lay behind the driver. Ending the
+read wordline one delay stage before SAE alone left it open 0.12 ns after
+SAE at sf. Each wordline is now strapped by metal 3 with a contact in every
+cell, and the row gate pull-ups are 2 um, so the far end is below VDD/10
+within 0.072 ns of SAE in every controller timing run.
+
+9. Strapped wordline changed the cell map
+=========================================
+
+With the wordline strapped, its delay no longer dominates the read, so the
+standard-Vt access devices read more than 20 % slower than the all-lvt cell
+and the search rejects c2 and c3. Every cell is now c1 and the standby ratio
+from single cells rose from 0.27 to 0.40, still below the 0.70 stretch
+bound. The rule of the specification was kept.
+
+10. Bit cell nwell against the precharge nwell
+==============================================
+
+The bit cell's nwell (VCELL) reaches 0.315 um below its row edge, so a
+precharge placed directly below the array left 0.325 um to its VPRE nwell,
+against the 1.27 um that nwell.2a asks between wells of different nets. The
+column places a 1 um spacer between the array and the precharge.
+
+11. Wordline strap vias failed their enclosure
+==============================================
+
+The first strap vias sat on the cell's 0.29 um metal 1 pad with 0.07 um of
+enclosure on every side. The kit's via.5a asks for 0.085 um on two opposite
+sides, not on any two adjacent ones. The column widens the pad to 0.085 um
+on the left and 0.10 um on the right of each via, and the metal 2 jog to
+0.085 um on both sides.
+
+12. Larger maximum steps in low mode
+====================================
+
+With KLU, the low-mode macro run at ss, 1.35 V with a maximum step of 0.5,
+1 and 2 ns gave an access time 3.0 %, 2.5 % and 3.6 % above the 0.2 ns run,
+because the delay chain's edges at 1.35 V are slow enough that the step,
+not the truncation error, sets their timing. Low mode keeps 0.2 ns. Looser
+tolerances failed as well: reltol of 2e-3 and trtol of 14 or 30 moved
+access by 9 % to 11 % in a 24-cycle fast-mode run at tt. Device bypass moved
+access by 0.2 % and power by 0.01 % there and ran 20 % faster, so it is kept
+in the macro deck.
+
+13. Active power above 0.54 mW
+==============================
+
+The macro with the drawn column's extraction drew 0.644 mW at tt, 1.8 V,
+100 MHz (``python3 -m bazlow.power --corner tt``), over the 0.54 mW that
+review case R13 asks. Three changes were made and measured in turn:
+halving the sense amplifier's input and latch pairs to 1.5 um and the
+precharge driver to inv_8 gave 0.588 mW, and shortening the read wordline
+pulse by one delay stage gave 0.585 mW. The read bitline still falls almost
+to ground within the shortest pulse the chain gives, 1.4 V at ss, 1.62 V,
+because a c1 cell on a strapped wordline discharges the line of about 20 fF within a
+few hundred picoseconds. A read therefore costs the precharge about as much
+as a write, and the controller's 0.21 mW goes into clocking 23 input
+latches and driving PCH_N, SAE and WDE across sixteen columns. The figure
+stays below the specification's 0.6 mW limit, and R13 stays open with it.
