@@ -154,3 +154,16 @@ few hundred picoseconds. A read therefore costs the precharge about as much
 as a write, and the controller's 0.21 mW goes into clocking 23 input
 latches and driving PCH_N, SAE and WDE across sixteen columns. The figure
 stays below the specification's 0.6 mW limit, and R13 stays open with it.
+
+14. Planted pull-down fault no longer caught
+============================================
+
+A c3 half cell with its pull-down drawn at the access device's width gave a
+read SNM of 60.5 mV at sf, 1.62 V, below the 100 mV of snm_1v62, on the cell
+map that used c3. After the wordline strap every cell is c1, the SNM bench
+judges c1 only, and the final CI run (commit "Install the klayout module in
+CI, which draws the column") found snm_1v62 still met at 230 mV under the
+fault, so the faults check failed. The same slip in c1, whose access device
+is lvt, leaves no butterfly in 1 to 11 of 30 samples per corner (a bench
+error, which is no catch), and a 0.84 um pull-down leaves 181 mV at sf. The
+fault was removed, and fault_circuit stands in ``signoff/pending``.

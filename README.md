@@ -23,7 +23,7 @@ delay, read SNM and write margin still hold. A mode pin selects fast mode
   +--------------+ |              v        v       v       v
   | row decoder  | |  +------------------------------------------+
   | 2 x 2:4      | +->| array: 16 columns x 16 hybrid cells      |
-  | predecoders, |    |   poly wordlines, segment RC per column  |
+  | predecoders, |    |   poly wordlines strapped by metal 3     |
   | 16 NAND2 and |--->|   column: precharge and equalize, cells, |
   | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
   +--------------+    |   sense amplifier with SR output latch   |
@@ -44,7 +44,8 @@ The cell configurations are listed below.
 An access takes place while CLK is high, and the bitlines are precharged
 while CLK is low, so a clock stopped low is the standby state. A, D, CE and WE
 pass through kit latches that close at the rising edge of CLK. RST_N holds
-precharge on and every wordline low. A read closes the wordline as sae rises.
+precharge on and every wordline low. A read closes the wordline one delay
+stage before sae rises.
 
 ## 2. Ports
 
@@ -64,30 +65,37 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below are schematic figures (no layout is drawn yet) from the CI
-run of commit d72a65a (`.ci/run` in a clean clone), which ran every row at every
-corner that it names. Each cell gives the worst figure over those corners and
-where it was found.
+The figures below come from the CI run of commit "Install the klayout module
+in CI, which draws the column" (`.ci/run` in a clean clone), which ran every
+row at every corner that it names. Each cell gives the worst figure over those
+corners and where it was found. Rows marked extracted simulate the drawn
+column's extraction (capacitance only) in every column of the array, with the
+controller and decoder as schematics; rows marked schematic simulate the
+hand-written cells.
 
-| Row | Limit | Result (worst) |
-|---|---|---|
-| macro_typical, pattern errors, fast mode, tt | 0 bits | 0 |
-| fast_pattern, pattern errors, every corner | 0 bits | 0 |
-| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.91 ns at ss (0.93 ns at ff) |
-| low_pattern, 1.35 V, every corner | 0 bits | 0 |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.588 mW |
-| snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf |
-| snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf |
-| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 39.5 at fs |
-| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 75.4 at fs |
-| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.274 |
+| Row | Limit | Result (worst) | Netlist |
+|---|---|---|---|
+| macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | extracted |
+| fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 2.02 ns at ss (0.94 ns at ff) | extracted |
+| low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.584 mW | extracted |
+| snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
+| snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 45.6 at fs | extracted |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 66.9 at ff | extracted |
+| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.385 | extracted |
+| column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
 
-The leak bench (`signoff sim signoff/bazlow.toml leak --corner tt`) gives 37.4 nA for the hybrid array, 136.4 nA for the all-lvt
-array and 26.8 nA for the periphery. One cell draws 0.524 nA on c0,
-0.208 nA on c1, 0.431 nA on c2 and 0.114 nA on c3. `make assign` puts c3 in
-columns 0 to 11 and c1 in columns 12 to 15, and records row 0 of column 11
-(c3) as the slowest cell overall. Every corner of every row runs in CI, and the rows
-that are not met or not built yet are listed in `signoff/pending`.
+`make assign` gives every cell configuration c1 (standard-Vt pull-downs, lvt
+access devices), because with the strapped wordline the standard-Vt access
+devices read more than 20 % slower than the all-lvt cell. It records row 0 of
+column 15 as the slowest cell overall, and that column is drawn
+(`doc/column.rst`). `signoff run signoff/column.toml` passes DRC, LVS,
+extraction and column_pattern. Active power misses the 0.54 mW aim of the
+design review (`doc/design_review.rst`, case R13), and CI took 361 minutes of
+CPU against a budget of 150 (`doc/cpu.rst`). The rows that are not met or not
+built yet are listed in `signoff/pending`.
 
 ## 4. Use
 
@@ -118,6 +126,11 @@ Single benches are run one corner at a time:
 | `signoff sim signoff/bazlow.toml BENCH --corner X` | any bench (macro, snm, sense, leak) |
 | `python3 -m bazlow.blocks --corner X` | periphery blocks on one column |
 | `python3 -m bazlow.control_timing --corner X --fast 1` | controller and decoder timing |
+| `python3 -m bazlow.crossings NAME --bench BENCH` | one block bench at a crossing of the corners |
+| `python3 -m bazlow.power --corner tt --column build/extracted/slow_column.spice` | active power by block |
+| `make column-gds` | draw the column of the slowest cell and the four bit cells into `build/column/` |
+| `make column-pex` | extract the drawn column into `build/extracted/` |
+| `signoff run signoff/column.toml` | DRC, LVS, extraction and the pattern of the drawn column alone |
 
 ## 5. Files
 
@@ -127,7 +140,10 @@ Single benches are run one corner at a time:
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `generated/` | cell map, column and array netlists and the slowest-cell record, written by `make assign` |
 | `netlist/` | macro top level |
+| `layout/` | the klayout.db script that draws the column and the bit cells |
 | `benches/` | plain ngspice decks run by signoff |
 | `bazlow/` | assignment search, deck generators and measurements |
+| `scripts/` | controller netlist writer and the layout picture |
+| `tests/` | unit tests, their cases and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `doc/` | design review, design failures, block figures and CPU times |
