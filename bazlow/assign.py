@@ -178,6 +178,11 @@ def write_outputs(out, cell_map, records, overall):
 Record = namedtuple("Record", "row column config delay_ps")
 
 
+def drawn_column(records):
+    """Index of the drawn column: the one that holds the overall slowest cell."""
+    return records[("all", "ss")].column
+
+
 def read_records(path):
     """Records of slowest.txt as {(mode, corner): Record}; the overall one has no delay."""
     records = {}

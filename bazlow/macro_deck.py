@@ -99,8 +99,8 @@ def _source(name, points):
 def drawn_columns(generated=GENERATED):
     """Array columns that are instances of the drawn column."""
     cell_map = netlist.read_map(generated / "cell_map.txt")
-    overall = assign.read_records(generated / "slowest.txt")[("all", "ss")]
-    names = netlist.column_names("column_", cell_map, overall.column)
+    drawn = assign.drawn_column(assign.read_records(generated / "slowest.txt"))
+    names = netlist.column_names("column_", cell_map, drawn)
     return {index for index, name in enumerate(names) if name == netlist.DRAWN}
 
 

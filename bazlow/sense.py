@@ -79,9 +79,8 @@ def choose(records, cell_map, mode, corner):
         raise BenchError("record %s %s points outside the array: row %d, column %d"
                          % (mode, corner, row, column))
     configs = tuple(cell_map[index][column] for index in range(ROWS))
-    overall = records.get(("all", "ss"))
-    drawn = overall is not None and configs == tuple(
-        cell_map[index][overall.column] for index in range(ROWS))
+    drawn = ("all", "ss") in records and configs == tuple(
+        netlist.column_configs(cell_map, assign.drawn_column(records)))
     return Plan(
         mode=mode,
         corner=corner,

@@ -1152,8 +1152,8 @@ def draw_column(layout, configs):
 
 def drawn_column_configs(generated):
     cell_map = netlist.read_map(generated / "cell_map.txt")
-    overall = assign.read_records(generated / "slowest.txt")[("all", "ss")]
-    return netlist.column_configs(cell_map, overall.column)
+    drawn = assign.drawn_column(assign.read_records(generated / "slowest.txt"))
+    return netlist.column_configs(cell_map, drawn)
 
 
 def only(cell):
