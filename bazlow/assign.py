@@ -272,12 +272,19 @@ def search(out, workers):
 
     cell_map, limit = choose(results, allowed, results[("leakage",)])
 
+    # A map of one configuration reads exactly as that configuration's own
+    # deck at the slow corner, so those delays are taken over.
+    same = [config for config in CONFIGS if cell_map == netlist.uniform_map(config)]
+    hybrid = {}
     jobs = []
     for mode in MODES:
         for corner in CORNERS:
+            if same and corner == SLOW:
+                hybrid[(mode, corner)] = results[("delay", same[0], mode)]
+                continue
             jobs.append((job_delay, (cell_map, mode, corner, thresholds[mode],
                                      work / ("hybrid_%s_%s" % (mode, corner)), (mode, corner))))
-    hybrid = run_jobs(jobs, workers)
+    hybrid.update(run_jobs(jobs, workers))
 
     records = {}
     for key, delay in hybrid.items():

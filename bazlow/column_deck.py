@@ -106,7 +106,9 @@ def deck():
     lines += [
         "",
         ".option klu",
-        ".tran 100p %gn 0 100p" % stop,
+        "* Gear's step follows the edges, so quiet stretches take 1 ns steps.",
+        ".option method=gear",
+        ".tran 100p %gn 0 1n" % stop,
         "",
         ".control",
         "set num_threads=1",

@@ -8,8 +8,9 @@ from pathlib import Path
 from bazlow import macro_deck, netlist, pattern, spice
 from bazlow.netlist import COLUMNS, CONFIGS, ROWS, wordlines
 
-# Leakage settles within tens of ns at 125 C once the latches start from .ic;
-# the average is taken over the second half of the run.
+# Leakage settles within tens of ns at 125 C once the latches start from their
+# held levels (spice.hold), and the average is taken over the second half of
+# the run.
 SETTLE_NS = 100
 STOP_NS = 200
 
@@ -24,7 +25,8 @@ def single_cells():
             "vblb_%s blb_%s 0 {vdd}" % (config, config),
             "xsingle_%s bl_%s blb_%s 0 cell_%s 0 bitcell_%s"
             % (config, config, config, config, config),
-            ".ic v(xsingle_%s.q)={vdd} v(xsingle_%s.qb)=0" % (config, config),
+            spice.hold("single_%s_q" % config, "xsingle_%s.q" % config, "{vdd}"),
+            spice.hold("single_%s_qb" % config, "xsingle_%s.qb" % config, "0"),
         ]
     return lines
 
@@ -41,16 +43,17 @@ def single_measures():
     return lines
 
 
-def array_ic(instance, drawn=()):
+def array_holds(instance, drawn=()):
     lines = []
     for row in range(ROWS):
         word = pattern.checker(row)
         for column in range(COLUMNS):
             bit = (word >> column) & 1
-            node = lambda net: netlist.inner("%s.xcol%d" % (instance, column), "xcell%d" % row,
-                                             net, column in drawn)
-            lines.append(".ic v(%s)=%s v(%s)=%s" % (
-                node("q"), "{vdd}" if bit else "0", node("qb"), "0" if bit else "{vdd}"))
+            for net, level in (("q", bit), ("qb", 1 - bit)):
+                node = netlist.inner("%s.xcol%d" % (instance, column), "xcell%d" % row,
+                                     net, column in drawn)
+                lines.append(spice.hold("%s_%d_%d_%s" % (instance, row, column, net), node,
+                                        "{vdd}" if level else "0"))
     return lines
 
 
@@ -107,12 +110,14 @@ def deck():
     lines += [""] + single_cells() + [""]
     lines += ["* every cell holds the checkerboard"]
     drawn = macro_deck.drawn_columns()
-    lines += array_ic("xhybrid", drawn) + array_ic("xlvt")
+    lines += array_holds("xhybrid", drawn) + array_holds("xlvt")
     lines += ["* output latches hold 0"]
     for column in range(COLUMNS):
-        lines.append(".ic v(q%d)=0 v(%s)={vdd}" % (
-            column, netlist.inner("xhybrid.xcol%d" % column, "xsense", "qb", column in drawn)))
-        lines.append(".ic v(q_lvt%d)=0 v(xlvt.xcol%d.xsense.qb)={vdd}" % (column, column))
+        lines.append(spice.hold("q%d" % column, "q%d" % column, "0"))
+        lines.append(spice.hold("qb%d" % column, netlist.inner(
+            "xhybrid.xcol%d" % column, "xsense", "qb", column in drawn), "{vdd}"))
+        lines.append(spice.hold("q_lvt%d" % column, "q_lvt%d" % column, "0"))
+        lines.append(spice.hold("qb_lvt%d" % column, "xlvt.xcol%d.xsense.qb" % column, "{vdd}"))
     lines += [
         "",
         spice.SOLVER,

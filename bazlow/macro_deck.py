@@ -22,11 +22,14 @@ LATCH_COMPLEMENT = "qb"
 # 0.01 %.
 BYPASS = ".option bypass=1"
 
-# Largest time step by mode, in ns. In fast mode 1 ns moved access and power by
-# less than 0.1 % from a 0.2 ns step. In low mode the delay chain's slow edges
-# at 1.35 V need the small step: 0.5, 1 and 2 ns moved access by 3.0, 2.5 and
-# 3.6 % at ss.
-MAX_STEP_NS = {1: 1.0, 0: 0.2}
+# Step control, from 25-cycle runs at ss. With the trapezoidal rule and its
+# default truncation tolerance, access came out 11.8 % (fast, 1 ns largest
+# step) and 6.5 % (low, 0.2 ns) above runs with 0.02 and 0.05 ns steps. Gear
+# reads 2.8 % and 4.2 % above them, and power within 0.7 %, for 1.3 times the
+# CPU time in fast mode and 0.6 times in low mode. Its step follows the
+# truncation error, so the largest step only bounds the quiet stretches.
+METHOD = ".option method=gear"
+MAX_STEP_NS = {1: 1.0, 0: 4.0}
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 LOAD = "sky130_fd_sc_hd__buf_1"
@@ -188,7 +191,11 @@ def deck():
         "",
         spice.SOLVER,
         BYPASS,
-        ".tran 100p {tstop} 0 {step}",
+        METHOD,
+        "* The cells and latches start from .ic. The run settles for 5 ns and two",
+        "* reset cycles, so no operating point is solved, which took 70 to 100 s",
+        "* with this many .ic nodes.",
+        ".tran 100p {tstop} 0 {step} uic",
         "",
     ] + spice.control_tail(saved, "macro.data")
     return "\n".join(lines) + "\n"

@@ -37,10 +37,6 @@ def includes(kit_cells):
 
 
 # ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-# ------------------------------------------------------------------------------
 # Rows to read
 # ------------------------------------------------------------------------------
 
@@ -78,6 +74,24 @@ def fill(delay, cell_map, rows):
         for column in range(COLUMNS):
             result[row, column] = known[(column, cell_map[row][column], (word >> column) & 1)]
     return result
+
+
+# ------------------------------------------------------------------------------
+# Stored data
+# ------------------------------------------------------------------------------
+
+def holds(rows, columns):
+    """Sources that set the checkerboard in the cells at time zero."""
+    lines = []
+    for row in range(rows):
+        word = pattern.checker(row)
+        for column in range(columns):
+            bit = (word >> column) & 1
+            cell = "xarray.xcol%d.xcell%d" % (column, row)
+            for node, level in (("q", bit), ("qb", 1 - bit)):
+                lines.append(spice.hold("%d_%d_%s" % (row, column, node), "%s.%s" % (cell, node),
+                                        "{vdd}" if level else "0"))
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -132,13 +146,7 @@ def deck(cell_map, mode, entry, kit_cells, rows, mismatch=False):
     lines.append(step("pch_n", pch_edges))
     lines.append(step("wl_en", wl_edges))
 
-    for row in range(ROWS):
-        word = pattern.checker(row)
-        for column in range(COLUMNS):
-            bit = (word >> column) & 1
-            cell = "xarray.xcol%d.xcell%d" % (column, row)
-            lines.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (
-                cell, "{vdd}" if bit else "0", cell, "0" if bit else "{vdd}"))
+    lines += holds(ROWS, COLUMNS)
 
     saved = ["v(wl%d)" % row for row in range(ROWS)]
     saved += ["v(xarray.xcol%d.bl)" % column for column in range(COLUMNS)]

@@ -101,6 +101,22 @@ def control_tail(saved, data):
 
 
 # ------------------------------------------------------------------------------
+# Stored data
+# ------------------------------------------------------------------------------
+
+# A storage node is tied to its level by a 1 S conductance that fades out over
+# the first picosecond, so that the operating point is the one an .ic would
+# give. ngspice walks every circuit node for each .ic node on every operating
+# point iteration, which took 80 to 460 s a run on the array decks.
+HOLD_PS = 1
+
+
+def hold(name, node, level):
+    """Source that sets node to level at time zero and is open after HOLD_PS."""
+    return "bhold_%s %s 0 i=(v(%s)-%s)*max(0,1-time/%dp)" % (name, node, node, level, HOLD_PS)
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
