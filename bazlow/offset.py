@@ -19,7 +19,7 @@ STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "li
 COUNT    = 32         # instances, each its own mismatch draw
 SEED     = 1301
 SPAN     = 0.064      # V, search range is -SPAN to +SPAN
-STEPS    = 10         # bisection steps after the two end checks
+STEPS    = 10         # bisection steps over the whole range
 BITLINE  = 30e-15     # F, bitline estimate on each input
 SOURCE   = 1e6        # ohm, keeps the inputs floating through one decision
 SAE_AT   = 0.2e-9     # s, sense enable edge at the buffer input
@@ -27,8 +27,18 @@ SAMPLE   = 2.9e-9     # s, Q read just before the end of each run
 STOP     = 3.0e-9
 MAX_STEP = 20e-12     # s, moved the sigma by 0.2 % from a 10 ps step
 
+# With the output latch holding 1, each instance is searched only from 4 mV
+# below to 12 mV above its threshold with the latch holding 0, because the
+# shift between the two was 0.25 to 7.4 mV at ss and ff. The window spans 2**7
+# intervals of the full search, so its levels fall on the same grid.
+WINDOW   = (-0.004, 0.012)
+
 SEED_LINE   = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.M | re.I)
 SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
+
+
+class OutsideWindow(ValueError):
+    pass
 
 
 # ------------------------------------------------------------------------------
@@ -56,10 +66,13 @@ def models(entry, seed, header=None):
 
 
 def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=None,
-         cell=CELL):
-    """Offset deck: two end checks, then a bisection per instance by alter."""
+         cell=CELL, windows=None):
+    """Offset deck: a bisection per instance by alter, inside its own window."""
     if count < 2:
         raise ValueError("at least two instances are needed for a sigma")
+    windows = windows or [(-span, span)] * count
+    if len(windows) != count:
+        raise ValueError("%d search windows for %d instances" % (len(windows), count))
     vdd = float(entry["vdd"])
     lines = [
         "* sense amplifier offset, %s, %g C, %g V, %d instances"
@@ -96,25 +109,18 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
     # constant plot and keeps its value from one transient to the next.
     control = [".control", "set num_threads=1",
                "save sae " + " ".join("q%d" % i for i in range(count))]
-    for i in range(count):
-        control.append("let low%d = %g" % (i, -span))
-        control.append("let high%d = %g" % (i, span))
+    for i, (low, high) in enumerate(windows):
+        control.append("let low%d = %g" % (i, low))
+        control.append("let high%d = %g" % (i, high))
         control.append("let mid%d = 0" % i)
         control.append("let up%d = 0" % i)
         control.append("let down%d = 0" % i)
         control.append("let bit%d = 0" % i)
 
-    # End checks
-    for k, level in enumerate((-span, span)):
-        for i in range(count):
-            control.append("alter vp%d dc = %g" % (i, level / 2))
-            control.append("alter vn%d dc = %g" % (i, -level / 2))
-        control.append("tran 10p %g 0 %g" % (STOP, MAX_STEP))
-        for i in range(count):
-            control.append("meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE))
-
     # Bisection
-    for k in range(2, steps + 2):
+    # No end checks are run. An instance whose search ends against an edge of
+    # its window is refused when the record is replayed.
+    for k in range(steps):
         for i in range(count):
             control += [
                 "let mid%d = (low%d + high%d)/2" % (i, i, i),
@@ -150,15 +156,19 @@ def decision(record, instance, step, vdd):
     return 1 if value > vdd / 2 else 0
 
 
-def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS):
-    """Each instance's offset in V, replayed from the decisions the deck printed."""
+def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS, windows=None):
+    """Each instance's offset in V, replayed from the decisions the deck printed.
+
+    A search that never turned at one edge of its window leaves the threshold
+    possibly outside the window, and raises OutsideWindow. An inverted output
+    always ends so.
+    """
+    windows = windows or [(-span, span)] * count
+    if len(windows) != count:
+        raise ValueError("%d search windows for %d instances" % (len(windows), count))
     offsets = []
-    for i in range(count):
-        if decision(record, i, 0, vdd) != 0 or decision(record, i, 1, vdd) != 1:
-            raise ValueError("instance %d does not flip inside +-%g mV, or its "
-                             "output is inverted" % (i, span * 1e3))
-        low, high = -span, span
-        for k in range(2, steps + 2):
+    for i, (low, high) in enumerate(windows):
+        for k in range(steps):
             middle = (low + high) / 2
             key = "level_%d_%d" % (i, k)
             if key not in record:
@@ -170,6 +180,10 @@ def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS):
                 high = middle
             else:
                 low = middle
+        first, last = windows[i]
+        if low == first or high == last:
+            raise OutsideWindow("instance %d does not flip inside %.4g to %.4g mV, or its "
+                                "output is inverted" % (i, first * 1e3, last * 1e3))
         offsets.append((low + high) / 2)
     return offsets
 
@@ -186,20 +200,51 @@ def summary(offsets):
 # Run
 # ------------------------------------------------------------------------------
 
+def search(entry, folder, name, prior, windows, steps, count, seed, header, cell):
+    text = deck(entry, count=count, seed=seed, steps=steps, prior=prior, header=header,
+                cell=cell, windows=windows)
+    record = spice.run(text, folder, name=name)
+    return thresholds(record, float(entry["vdd"]), count=count, steps=steps, windows=windows)
+
+
+def shifted_windows(offsets, span=SPAN, steps=STEPS, window=WINDOW):
+    """Windows of the second search, on the grid of the first and inside the range."""
+    resolution = 2 * span / 2 ** steps
+    below, above = window
+    windows = []
+    for value in offsets:
+        # lower edge of the interval the first search ended in
+        edge = -span + math.floor((value + span) / resolution) * resolution
+        low = min(max(edge + below, -span), span - (above - below))
+        windows.append((low, low + above - below))
+    return windows
+
+
+def window_steps(window=WINDOW, span=SPAN, steps=STEPS):
+    ratio = (window[1] - window[0]) / (2 * span / 2 ** steps)
+    found = round(math.log2(ratio))
+    if found < 1 or abs(2 ** found - ratio) > 1e-6 * ratio:
+        raise ValueError("the second search window is not a power of two of the grid")
+    return found
+
+
 def measure_detail(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL):
     """Offsets in mV with the output latch holding 0 and then 1 before each decision.
 
     Both decks carry the same seed and the same netlist, so every instance keeps
-    its mismatch draw and only its latch history changes.
+    its mismatch draw and only its latch history changes. The second search
+    runs inside a window about the first threshold, and over the whole range
+    again where any instance ends against an edge of its window.
     """
-    vdd = float(entry["vdd"])
-    runs = []
-    for prior in (0, 1):
-        text = deck(entry, count=count, seed=seed, prior=prior, header=header, cell=cell)
-        record = spice.run(text, folder, name="offset_prior%d" % prior)
-        runs.append(thresholds(record, vdd, count=count))
-    offsets = [500 * (low + high) for low, high in zip(*runs)]
-    steps = [1e3 * (high - low) for low, high in zip(*runs)]
+    first = search(entry, folder, "offset_prior0", 0, None, STEPS, count, seed, header, cell)
+    try:
+        second = search(entry, folder, "offset_prior1", 1, shifted_windows(first),
+                        window_steps(), count, seed, header, cell)
+    except OutsideWindow:
+        second = search(entry, folder, "offset_prior1_full", 1, None, STEPS, count, seed,
+                        header, cell)
+    offsets = [500 * (low + high) for low, high in zip(first, second)]
+    steps = [1e3 * (high - low) for low, high in zip(first, second)]
     mean, sigma = summary([value / 1e3 for value in offsets])
     return {
         "mean_mv": mean,

@@ -31,8 +31,20 @@ SIGMAS       = assign.SPLIT_SIGMAS
 RELEASE_NS = 2.0      # RST_N rises, well before the first CLK edge
 TAIL_NS    = 2.0      # after CLK falls, so that Q is read once SAE is low again
 READS      = 2        # the same cell is read again after a precharge
-MAX_STEP   = {1: "20p", 0: "40p"}
 SLOPE_PS   = 50.0     # window before SAE for the split slope
+
+# Time step by mode
+# ngspice has no step limit that changes with time, so a source on a node of
+# its own sets a breakpoint every GRID_PS through each read, from the CLK edge
+# to past the end of the kick at ss. Elsewhere the step is left to the
+# truncation error control at trtol=1. Against runs at a 10 ps (low mode) or
+# 5 ps and 2 ps (fast mode) largest step with trtol=1, every figure stayed
+# within 0.2 % at ss in both modes and within 0.8 % at ff in fast mode. A fixed
+# 20 ps step in fast mode gave a split 7 % high at ff.
+MAX_STEP   = "400p"
+TRTOL      = 1
+GRID_PS    = {1: 15, 0: 50}
+WINDOW_NS  = {1: 2.5, 0: 5.0}
 
 WAVES   = "read.data"
 VECTORS = ("sae", "wordline", "cell_wordline", "bl", "blb", "q")
@@ -238,6 +250,24 @@ def stop_ns(fast):
     return read_window(fast, READS)[1] + TAIL_NS
 
 
+def grid(fast):
+    """Breakpoint source: one corner every GRID_PS through the start of each read."""
+    fast = int(fast)
+    spacing = GRID_PS[fast] * 1e-3
+    count = int(round(WINDOW_NS[fast] / spacing))
+    points, level = ["0 0"], 0
+    for cycle in range(1, 1 + READS):
+        begin = timing.rise(fast, cycle)
+        for index in range(count + 1):
+            level = 1 - level
+            points.append("%.4fn %d" % (begin + index * spacing, level))
+    lines = ["vgrid grid 0 pwl("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -377,9 +407,11 @@ def deck(plan, fast, header, cells, buffers, devices=None):
 
     saved = ["v(sae)", "v(wl%d)" % row, "v(ws%d)" % column,
              "v(xcolumn.bl)", "v(xcolumn.blb)", "v(q)"]
+    lines += ["", "* breakpoints through each read"] + grid(fast)
     lines += [
         "",
-        ".tran 5p %gn 0 %s" % (stop_ns(fast), MAX_STEP[fast]),
+        ".option trtol=%g" % TRTOL,
+        ".tran 5p %gn 0 %s" % (stop_ns(fast), MAX_STEP),
     ] + spice.control_tail(saved, WAVES)
     return "\n".join(lines) + "\n"
 
@@ -429,16 +461,33 @@ class Read:
         window = (self.time > self.open_at) & (self.time <= self.sense_at)
         reached = numpy.nonzero(window & (self.trace >= split))[0]
         if reached.size:
-            index = reached[0]
-            before = self.trace[index - 1]
-            fraction = (split - before) / (self.trace[index] - before)
-            at = self.time[index - 1] + fraction * (self.time[index] - self.time[index - 1])
-            return at - self.open_at
+            return crossing(self.time, self.trace, reached[0], split) - self.open_at
         earlier = self.sense_at - SLOPE_PS * 1e-12
         slope = (self.split - numpy.interp(earlier, self.time, self.trace)) / (SLOPE_PS * 1e-12)
         if not slope > 0:
             raise BenchError("the split does not grow before SAE")
         return self.sense_at + (split - self.split) / slope - self.open_at
+
+
+def crossing(time, values, index, level):
+    """Time at which values rises through level between samples index - 1 and index.
+
+    The split grows faster than linearly after the wordline opens, and the
+    samples can be 10 ps apart against a 6 sigma time of about 15 ps at ff, so
+    a cubic through the four nearest samples is solved in place of a line.
+    """
+    first = min(max(index - 2, 0), len(time) - 4)
+    interval = time[index] - time[index - 1]
+    times = (time[first:first + 4] - time[index - 1]) / interval
+    polynomial = numpy.polyfit(times, values[first:first + 4] - level, 3)
+    low, high = 0.0, 1.0
+    for _ in range(50):
+        middle = (low + high) / 2
+        if numpy.polyval(polynomial, middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return time[index - 1] + interval * (low + high) / 2
 
 
 def extract(time, values, bit, vdd, begin, end):
@@ -454,7 +503,9 @@ def extract(time, values, bit, vdd, begin, end):
     split = float(numpy.interp(sense, time, trace))
     high = bl if bit else blb
     after = (time >= sense) & (time <= end)
-    kick = float(numpy.interp(sense, time, high) - numpy.min(high[after])) if numpy.any(after) else 0.0
+    if not numpy.any(after):
+        raise BenchError("no sample of the high bitline follows SAE")
+    kick = float(numpy.interp(sense, time, high) - numpy.min(high[after]))
     return Read(split=split, sense_at=sense, open_at=opened, q=float(q[-1]),
                 kick=kick, time=time, trace=trace)
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import statistics
 import unittest
 
@@ -14,26 +15,20 @@ STEPS = offset.STEPS
 RESOLUTION = SPAN / 2 ** STEPS      # half the last interval
 
 
-def record(offsets, vdd=VDD, invert=False):
+def record(offsets, vdd=VDD, invert=False, windows=None, steps=STEPS):
     """What the deck prints for instances of the given offsets (V).
 
     Q is high when the differential input exceeds the offset, or low for an
     inverted output.
     """
     found = {}
-
-    def level(bit):
-        return vdd if bit != invert else 0.0
-
-    for i, threshold in enumerate(offsets):
-        found["q_%d_0" % i] = level(-SPAN > threshold)
-        found["q_%d_1" % i] = level(SPAN > threshold)
-        low, high = -SPAN, SPAN
-        for k in range(2, STEPS + 2):
+    windows = windows or [(-SPAN, SPAN)] * len(offsets)
+    for i, (threshold, (low, high)) in enumerate(zip(offsets, windows)):
+        for k in range(steps):
             middle = (low + high) / 2
-            bit = middle > threshold
+            bit = (middle > threshold) != invert
             found["level_%d_%d" % (i, k)] = middle
-            found["q_%d_%d" % (i, k)] = level(bit)
+            found["q_%d_%d" % (i, k)] = vdd if bit else 0.0
             if bit:
                 high = middle
             else:
@@ -84,6 +79,10 @@ class Thresholds(unittest.TestCase):
         with self.assertRaises(ValueError):
             offset.thresholds(found, VDD, count=2)
 
+    def test_offset_at_range_edge_fails(self):
+        with self.assertRaises(offset.OutsideWindow):
+            offset.thresholds(record([2e-3, -SPAN + 0.5 * RESOLUTION]), VDD, count=2)
+
     def test_missing_instance_fails(self):
         with self.assertRaises(ValueError):
             offset.thresholds(record([2e-3, -2e-3]), VDD, count=3)
@@ -100,6 +99,104 @@ class Thresholds(unittest.TestCase):
         found["level_1_3"] *= 2
         with self.assertRaises(ValueError):
             offset.thresholds(found, VDD, count=2)
+
+
+# ------------------------------------------------------------------------------
+# Second search inside a window
+# ------------------------------------------------------------------------------
+
+class Windows(unittest.TestCase):
+
+    # The first search ends in the interval 3.125 to 3.25 mV
+    def test_known_window(self):
+        found = offset.shifted_windows([3.1875e-3])
+        self.assertAlmostEqual(found[0][0], -0.875e-3, places=12)
+        self.assertAlmostEqual(found[0][1], 15.125e-3, places=12)
+
+    def test_window_kept_inside_range(self):
+        low, high = offset.shifted_windows([-63.9e-3, 63.9e-3])
+        self.assertAlmostEqual(low[0], -SPAN, places=12)
+        self.assertAlmostEqual(low[1], -SPAN + 16e-3, places=12)
+        self.assertAlmostEqual(high[1], SPAN, places=12)
+        self.assertAlmostEqual(high[0], SPAN - 16e-3, places=12)
+
+    def test_window_steps(self):
+        self.assertEqual(offset.window_steps(), 7)
+        with self.assertRaises(ValueError):
+            offset.window_steps(window=(-0.004, 0.008))
+
+    # Both searches end in the same interval of the same grid
+    def test_same_grid_as_full_search(self):
+        first = [3.1e-3, -7.4e-3, 21.0e-3]
+        second = [value + 2.3e-3 for value in first]
+        full = offset.thresholds(record(second), VDD, count=3)
+        windows = offset.shifted_windows(offset.thresholds(record(first), VDD, count=3))
+        steps = offset.window_steps()
+        found = offset.thresholds(record(second, windows=windows, steps=steps), VDD,
+                                  count=3, steps=steps, windows=windows)
+        for expected, value in zip(full, found):
+            self.assertAlmostEqual(value, expected, places=9)
+
+    def test_threshold_outside_window_fails(self):
+        windows = offset.shifted_windows([0.0, 0.0])
+        steps = offset.window_steps()
+        for shift in (-5e-3, 13e-3):
+            with self.assertRaises(offset.OutsideWindow, msg=repr(shift)):
+                offset.thresholds(record([1e-3, shift], windows=windows, steps=steps), VDD,
+                                  count=2, steps=steps, windows=windows)
+
+    def test_deck_searches_its_windows(self):
+        windows = [(-4e-3, 12e-3), (-60e-3, -44e-3)]
+        text = offset.deck(ENTRY, count=2, steps=7, prior=1, header=HEADER, windows=windows)
+        self.assertIn("let low1 = -0.06", text)
+        self.assertIn("let high1 = -0.044", text)
+        self.assertEqual(len([line for line in text.splitlines() if line.startswith("tran ")]), 7)
+        with self.assertRaises(ValueError):
+            offset.deck(ENTRY, count=3, header=HEADER, windows=windows)
+
+
+class Measure(unittest.TestCase):
+    """The two searches against a stand-in simulator of known thresholds."""
+
+    OFFSETS = [3.1e-3, -7.4e-3, 21.0e-3, -0.3e-3]
+
+    def run_with(self, shift):
+        calls = []
+
+        def simulate(text, folder, name="run"):
+            prior = int(float(re.search(r"^\.ic v\(q0\)=(\S+)", text, re.M).group(1)) > 0)
+            windows = [(float(low), float(high)) for low, high in zip(
+                re.findall(r"^let low\d+ = (\S+)$", text, re.M),
+                re.findall(r"^let high\d+ = (\S+)$", text, re.M))]
+            steps = len(re.findall(r"^tran ", text, re.M))
+            calls.append((name, steps))
+            levels = [value + prior * shift for value in self.OFFSETS]
+            return record(levels, vdd=ENTRY["vdd"], windows=windows, steps=steps)
+
+        original = offset.spice.run
+        offset.spice.run = simulate
+        try:
+            result = offset.measure_detail(ENTRY, "unused", count=4, header=HEADER)
+        finally:
+            offset.spice.run = original
+        return result, calls
+
+    # Mean of the two thresholds: each offset plus half the shift
+    def check(self, result, shift):
+        for expected, value in zip(self.OFFSETS, result["offsets_mv"]):
+            self.assertAlmostEqual(value, 1e3 * (expected + shift / 2), delta=1e3 * RESOLUTION)
+        self.assertAlmostEqual(result["hysteresis_mv"], 1e3 * shift, delta=2e3 * RESOLUTION)
+
+    def test_second_search_in_window(self):
+        result, calls = self.run_with(2.3e-3)
+        self.assertEqual(calls, [("offset_prior0", 10), ("offset_prior1", 7)])
+        self.check(result, 2.3e-3)
+
+    def test_shift_beyond_window_searches_whole_range(self):
+        result, calls = self.run_with(20e-3)
+        self.assertEqual(calls, [("offset_prior0", 10), ("offset_prior1", 7),
+                                 ("offset_prior1_full", 10)])
+        self.check(result, 20e-3)
 
 
 # ------------------------------------------------------------------------------

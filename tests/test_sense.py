@@ -89,6 +89,15 @@ class Split(unittest.TestCase):
         read = extract(*waveform(), bit=1)
         self.assertAlmostEqual(read.time_to(0.150), 1.5e-9, delta=5e-12)
 
+    # A split of 0.1 V at 100 ps squared, sampled every 20 ps, reaches 50 mV at
+    # 70.71 ps. A line between the samples at 60 and 80 ps gives 70 ps.
+    def test_time_to_curved_split(self):
+        time = OPEN + numpy.arange(-10, 20) * 20e-12
+        trace = 1e19 * numpy.clip(time - OPEN, 0, None) ** 2
+        read = sense.Read(split=float(trace[-1]), sense_at=float(time[-1]), open_at=OPEN,
+                          q=VDD, kick=0.0, time=time, trace=trace)
+        self.assertAlmostEqual(read.time_to(0.050), 70.711e-12, delta=0.05e-12)
+
     def test_margin(self):
         self.assertAlmostEqual(sense.margin(48.0, 8.0), 6.0, places=12)
         self.assertAlmostEqual(sense.margin(8.0, 48.0), 1 / 6, places=12)
@@ -158,6 +167,13 @@ class Faults(unittest.TestCase):
         values[:, 0] = 0.0
         with self.assertRaises(waves.RunError):
             extract(time, values, bit=1)
+
+    # SAE crosses in a gap of the record that runs past the end of the window
+    def test_no_sample_after_sense_fails(self):
+        time, values = waveform()
+        kept = (time < SENSE - 0.5 * STEP) | (time > SENSE + 0.1e-9)
+        with self.assertRaises(sense.BenchError):
+            sense.extract(time[kept], values[kept], 1, VDD, 1e-9, SENSE + 0.05e-9)
 
     def test_no_wordline_fails(self):
         time, values = waveform()
@@ -270,6 +286,38 @@ class RecordedCell(unittest.TestCase):
             stored = bit if index == row else 1 - bit
             node = "xcolumn.xcell%d%sq" % (index, "_" if plan.drawn else ".")
             self.assertIn(".ic v(%s)=%s" % (node, "{vdd}" if stored else "0"), text)
+
+
+# ------------------------------------------------------------------------------
+# Breakpoints through the reads
+# ------------------------------------------------------------------------------
+
+class Grid(unittest.TestCase):
+
+    def corners(self, fast):
+        text = " ".join(line.lstrip("+ ") for line in sense.grid(fast)).replace(")", "")
+        values = text.split("pwl(")[1].split()
+        return [float(value.rstrip("n")) for value in values[0::2]]
+
+    # Fast mode: 15 ps apart over 2.5 ns from the CLK edges at 15 and 25 ns
+    def test_fast_corners(self):
+        times = self.corners(1)
+        self.assertEqual(len(times), 1 + 2 * 168)
+        self.assertEqual(times[1], 15.0)
+        self.assertAlmostEqual(times[168], 17.505, places=6)
+        self.assertEqual(times[169], 25.0)
+        self.assertAlmostEqual(times[2] - times[1], 0.015, places=6)
+
+    def test_low_corners(self):
+        times = self.corners(0)
+        self.assertEqual(len(times), 1 + 2 * 101)
+        self.assertEqual(times[1], 45.0)
+        self.assertEqual(times[-1], 90.0)
+
+    def test_corners_increase(self):
+        for fast in (0, 1):
+            times = self.corners(fast)
+            self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
 
 
 # ------------------------------------------------------------------------------
