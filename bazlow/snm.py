@@ -133,6 +133,10 @@ def butterfly_lobes(curve_a, curve_b):
     half cells of one bit cell under read, input rising from 0 to VDD. curve_a
     is the left half (input qb, output q), curve_b the right half (input q,
     output qb). The sweeps need not share their points.
+
+    A cell that the read flips has one lobe only. The lost lobe then gets the
+    negative of the narrowest gap between the curves on its side, so that a
+    read-unstable cell gives a figure below zero rather than no figure.
     """
     in_a, out_a = transfer_curve(curve_a, "curve_a")
     in_b, out_b = transfer_curve(curve_b, "curve_b")
@@ -152,31 +156,59 @@ def butterfly_lobes(curve_a, curve_b):
     # Both curves are piecewise linear, so the widest gap lies at a vertex.
     grid = sorted(set(u for u in u_a + u_b if low <= u <= high))
     gap = [interpolate(u_a, v_a, u) - interpolate(u_b, v_b, u) for u in grid]
+    tolerance = 1e-6 * (in_a[-1] - in_a[0])
+    lobes = [run for run in gap_runs(gap, tolerance) if not run.tail]
+    if not lobes:
+        raise ButterflyError("the curves form no lobe")
 
     # The right half bounds the q low lobe from outside, the left half the q
-    # high lobe, with the metastable point between them.
-    lowest = min(range(len(gap)), key=gap.__getitem__)
-    highest = max(range(len(gap)), key=gap.__getitem__)
-    tolerance = 1e-6 * (in_a[-1] - in_a[0])
-    if gap[lowest] >= -tolerance or gap[highest] <= tolerance:
-        raise ButterflyError("the curves form fewer than two lobes")
-    if lowest > highest:
-        raise ButterflyError("the curves form no butterfly, a curve is mirrored or the cell flips")
+    # high lobe. A weak cell may hold further small eyes between the two.
+    first, last = lobes[0], lobes[-1]
+    if len(lobes) == 1:
+        if first.sign < 0:
+            return -first.extreme / ROOT2, max(gap[first.peak:first.end]) / ROOT2
+        return -min(gap[first.begin:first.peak + 1]) / ROOT2, first.extreme / ROOT2
+    if first.sign > 0 or last.sign < 0:
+        raise ButterflyError("the curves form no butterfly, a curve is mirrored")
+    return -first.extreme / ROOT2, last.extreme / ROOT2
 
-    # Near the metastable point the curves of a cold cell run almost together
-    # and may cross three times within a millivolt, so crossings are counted
-    # with a hysteresis of a tenth of the smaller lobe.
-    band = 0.1 * min(-gap[lowest], gap[highest])
-    crossings = 0
-    below = True
-    for value in gap[lowest:highest + 1]:
-        if below and value > band or not below and value < -band:
-            crossings += 1
-            below = not below
-    if crossings != 1:
-        raise ButterflyError("the curves cross %d times between the lobes" % crossings)
 
-    return -gap[lowest] / ROOT2, gap[highest] / ROOT2
+Run = namedtuple("Run", "sign begin end peak extreme tail")
+
+
+def gap_runs(gap, tolerance):
+    """Stretches of one sign of the gap between the two curves, in order.
+
+    Near the metastable point the curves of a cold cell run almost together
+    and may cross three times within a millivolt, so the sign changes only
+    once the gap passes a tenth of the smaller extreme the other way. A first
+    or last stretch whose gap is widest at the end of the grid is a tail, where
+    the curves part beyond a stable point.
+    """
+    extremes = [abs(value) for value in (min(gap), max(gap)) if abs(value) > tolerance]
+    if not extremes:
+        return []
+    band = max(tolerance, 0.1 * min(extremes))
+
+    edges = []
+    sign, begin = 0, 0
+    for index, value in enumerate(gap):
+        if sign == 0:
+            if abs(value) > band:
+                sign = 1 if value > 0 else -1
+        elif sign * value < -band:
+            edges.append((sign, begin, index))
+            sign, begin = -sign, index
+    edges.append((sign, begin, len(gap)))
+
+    runs = []
+    for number, (sign, begin, end) in enumerate(edges):
+        part = [sign * value for value in gap[begin:end]]
+        widest = max(range(len(part)), key=part.__getitem__)
+        tail = len(edges) > 1 and (number == 0 and widest == 0 or
+                                   number == len(edges) - 1 and widest == len(part) - 1)
+        runs.append(Run(sign, begin, end, begin + widest, sign * part[widest], tail))
+    return runs
 
 
 def read_snm(curve_a, curve_b):

@@ -167,3 +167,74 @@ fault, so the faults check failed. The same slip in c1, whose access device
 is lvt, leaves no butterfly in 1 to 11 of 30 samples per corner (a bench
 error, which is no catch), and a 0.84 um pull-down leaves 181 mV at sf. The
 fault was removed, and fault_circuit stands in ``signoff/pending``.
+
+15. Read-unstable cells gave no SNM
+===================================
+
+The read-SNM extractor raised an error whenever the butterfly lost a lobe or
+held more than one crossing between its lobes, so a cell that the read
+flips, or one with a third stable state near the metastable point, gave no
+figure at all. With the c1 pull-down drawn at the access width, 11 of 30
+samples at sf, 1.62 V, ended that way (``signoff sim signoff/bazlow.toml snm
+--corner sf`` on a patched copy). The extractor now splits the gap between
+the curves into stretches of one sign, drops the tails beyond the stable
+points, and takes the q low lobe from the first stretch and the q high lobe
+from the last one. A lost lobe gets the negative of the narrowest gap on its
+side. The same 30 samples now give a c1 SNM of -1.8 to 120.4 mV (mean minus
+3 sigma -20.3 mV). On every curve pair of that run that the old extractor
+could read (c0, c2 and c3 in all 30 samples, c1 in 19), both lobes are equal
+to those of the old extractor. The planted fault pulldown_at_access_width
+now sits in the c1 cell.
+
+16. Operating points with many .ic nodes
+========================================
+
+The operating point of the macro, leak and read-delay decks took 70 to 460 s
+of CPU a run, more than their transients. For every node with an ``.ic``,
+ngspice walks every node of the circuit on each operating-point iteration,
+so the cost grows with the product of the two (544 such nodes on 17,408
+equations in the macro, 1,096 on 29,170 in the leak deck). ``.nodeset`` cost
+exactly the same. The macro deck now starts from its ``.ic`` values with
+``uic`` and settles for 5 ns and two reset cycles before the first write,
+which gave an access time within 0.03 % and the same power as the solved
+operating point (24 cycles, low mode, ss). The leak and read-delay decks tie
+each storage node to its level through a conductance that fades out within
+1 ps, which gives the operating point of the ``.ic`` without its cost. The
+leak deck then took 47 s in place of 515 s with every figure unchanged to
+six digits, and a read-delay deck 25 to 37 s in place of 94 to 290 s with
+the same delays. The same start with ``uic`` in the sense bench changed its
+first read (kick 5.4 % low), because the sense amplifier's tail node was
+still charging, so that bench keeps its operating point.
+
+17. Truncation error control read access long
+=============================================
+
+Runs of the first 25 cycles of the macro pattern at ss against reference
+runs with 0.02 ns (fast mode) and 0.05 ns (low mode) maximum steps showed
+that the trapezoidal rule with ngspice's default truncation tolerance gave
+an access time 11.8 % (fast mode, 1 ns step) and 6.5 % (low mode, 0.2 ns
+step) too long. A truncation tolerance of 1 came within 1.6 % and 0.9 %, at
+2.1 and 0.95 times the CPU time. Gear integration with the default tolerance
+came within 2.8 % and 4.2 %, always on the long side, and power within
+0.7 %, at 1.3 and 0.6 times the CPU time, and its maximum step no longer
+matters (1 or 2 ns in fast mode, 4 or 8 ns in low mode gave the same
+access). The macro and column decks now use Gear with 1 ns and 4 ns largest
+steps. The fast-mode access at ss went from 2.02 to 1.87 ns on the whole
+pattern. The sense bench, whose fixed 20 ps step gave a split 6.8 % high
+at ff in fast mode, now runs at a truncation tolerance of 1 with a
+breakpoint every 15 ps (fast) or 50 ps (low) through each read, within
+0.8 % of 2 to 10 ps reference runs at ss and ff.
+
+18. Assignment delays off their reference
+==========================================
+
+Against read-delay runs with a 2 ps maximum step and a truncation tolerance
+of 1, the assignment search's 20 ps decks read the c0 delays at ss 2.1 to
+3.1 % short in fast mode and the hybrid delays 0.5 to 0.7 % short in low
+mode, and the 11 ps hybrid delays at ff in fast mode 16 to 20 % short. A
+step small enough to hold every delay within 1 % (3 to 4 ps) would take two
+to three times the CPU time of the search. The errors at ss move the c0
+limit and every configuration's delay in the same direction, and the
+search with the faster decks gave the same map and slowest cells as before,
+but the delays in the slowest-cell records at ff are short by that much.
+Not mended.

@@ -35,6 +35,18 @@ def smooth(trip, gain=8.0, points=201):
     return inputs, [0.5 * (1 - math.tanh(gain * (vin - trip))) for vin in inputs]
 
 
+def segments(corners, points=1001):
+    """Piecewise-linear curve through the given (input, output) corners on 0 to 1."""
+    inputs = [index / (points - 1) for index in range(points)]
+    outputs = []
+    for vin in inputs:
+        for (x0, y0), (x1, y1) in zip(corners, corners[1:]):
+            if x0 <= vin <= x1:
+                outputs.append(y0 + (y1 - y0) * (vin - x0) / (x1 - x0))
+                break
+    return inputs, outputs
+
+
 def mirrored(curve):
     pairs = sorted(zip(curve[1], curve[0]))
     return [pair[0] for pair in pairs], [pair[1] for pair in pairs]
@@ -91,9 +103,31 @@ class ReadSnm(unittest.TestCase):
         with self.assertRaises(ValueError):
             snm.read_snm(smooth(0.5), (outputs, inputs))
 
+    # The right half's low level sits at 0.4, so the curves meet only at the
+    # q low corner. The q low lobe's square runs from the left half's slope at
+    # (1/12, 29/60) up to the right half's knee (0.6, 1), side 31/60. On the q
+    # high side the curves come closest at the right half's knee (0.8, 0.4),
+    # 0.05 from the left half's slope along each axis, which gives -1/20.
     def test_cell_that_flips(self):
-        with self.assertRaises(snm.ButterflyError):
-            snm.read_snm(smooth(0.2), smooth(0.8))
+        left = segments([(0, 1), (0.3, 1), (0.5, 0), (1, 0)])
+        right = segments([(0, 1), (0.6, 1), (0.8, 0.4), (1, 0.4)])
+        low, high = snm.butterfly_lobes(left, right)
+        self.assertAlmostEqual(low, 31 / 60, places=9)
+        self.assertAlmostEqual(high, -1 / 20, places=9)
+        self.assertAlmostEqual(snm.read_snm(left, right), -1 / 20, places=9)
+        self.assertAlmostEqual(snm.read_snm(right, left), -1 / 20, places=9)
+
+    def test_smooth_cell_that_flips(self):
+        self.assertLess(snm.read_snm(smooth(0.2), smooth(0.8)), 0)
+
+    # A shallow middle stretch gives a third stable state with two small eyes
+    # of 0.05 at the centre. The outer squares are those of the plain curve
+    # with knees at 0.3 and 0.7.
+    def test_eyes_between_the_lobes(self):
+        curve = segments([(0, 1), (0.3, 1), (0.35, 0.6), (0.65, 0.4), (0.7, 0), (1, 0)])
+        low, high = snm.butterfly_lobes(curve, curve)
+        self.assertAlmostEqual(low, 0.3, places=9)
+        self.assertAlmostEqual(high, 0.3, places=9)
 
     def test_missing_input(self):
         curve = inverter(0.3, 0.7)
