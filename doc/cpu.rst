@@ -9,10 +9,11 @@ Bazlow CPU time
 1. Continuous integration
 =========================
 
-The times below come from the CI run of commit "Install the klayout module in
-CI, which draws the column" (``time bash .ci/run`` in a clean clone with an
-empty home folder) on an AMD EPYC with 8 cores. Every ngspice run uses one
-thread, the hs compatibility mode and KLU, and signoff ran up to eight at
+The times below come from the CI run of commit "Give a cell that the read
+flips a negative read SNM, take the lobes beside the stable points, and plant
+the pull-down fault in the c1 cell" (``time bash .ci/run`` in a clean clone
+with an empty home folder) on an AMD EPYC with 8 cores. Every ngspice run uses
+one thread, the hs compatibility mode and KLU, and signoff ran up to eight at
 once. The time of a run is the span between its command file and its last
 file in signoff's run folder, so it is elapsed time with up to eight runs
 sharing eight cores.
@@ -22,27 +23,31 @@ The table lists each bench.
 =========================  ======  ==================  ==============
 Bench                      Runs    Each                Total
 =========================  ======  ==================  ==============
-macro, fast mode           5       811 to 1,185 s      74.5 min
-macro, low mode, 1.35 V    5       1,765 to 2,096 s    158.3 min
-sense                      20      117 to 200 s        52.5 min
-snm                        300     1 to 7 s            5.9 min
-leak                       1       519 s               8.7 min
-column (drawn column)      5       68 to 86 s          6.5 min
+macro, fast mode           5       969 to 1,197 s      92.0 min
+macro, low mode, 1.35 V    5       882 to 1,193 s      85.8 min
+sense                      20      86 to 124 s         35.2 min
+snm                        300     1 to 3 s            6.0 min
+leak                       1       74 s                1.2 min
+column (drawn column)      5       43 to 53 s          4.1 min
 =========================  ======  ==================  ==============
 
-The whole run took 58.5 minutes of wall time and 361 minutes of user CPU
-time. ``make assign`` took about 10 minutes of wall time on eight workers.
-This misses the budget of 150 minutes of user CPU and of 20 minutes for any
-one run: each low-mode macro run took 29 to 35 minutes, and the ten macro
-runs alone took 233 minutes. The settings that were measured and what each
-did are given in the Bazlow design failures document, section 12. KLU,
-device bypass in the macro deck and a 20 ps maximum step in the offset
-decks are kept. A larger low-mode step and looser tolerances moved access by
-2.5 % to 11 % and were not kept.
+The whole run took 36.3 minutes of wall time and 240.8 minutes of user CPU
+time, against 58.5 and 361 minutes in the CI run of commit "Install the
+klayout module in CI, which draws the column". It still misses the budget of
+150 minutes of user CPU, and the longest run, the fast-mode macro run at ss,
+took 1,197 s against the limit of 20 minutes. The ten macro runs alone took
+178 minutes. What was tried, and why the rest stays, is given in the Bazlow
+design failures document, sections 12, 16, 17 and 19.
 
 2. Assignment search
 ====================
 
-``make assign`` took 48.7 CPU-minutes and 11.8 minutes of wall time on five
-workers in the session run that produced the committed ``generated/``
-files.
+The delay, SNM and write-margin decks of ``make assign`` took 13.0 CPU-minutes
+and the two offset runs 1.7 CPU-minutes, against 48.7 and 3.4 CPU-minutes
+before, in a search run on two workers from the working tree that became the
+commits "Start the macro from its initial conditions without an operating
+point, integrate the macro and column decks with Gear, and hold stored data in
+the leak and read-delay decks with fading sources" and "Step the sense bench's
+reads on a breakpoint grid at a truncation tolerance of 1, and search the
+second offset only near the first". The CI run above rebuilt the committed
+``generated/`` files unchanged.

@@ -62,7 +62,10 @@ yet, and that part stands in ``signoff/pending``.
      - high
      - The macro stays near 3,200 devices with latches, saves only the
        nodes it reads, and every ngspice run uses the hs compatibility mode,
-       which cuts set-up on the kit's models by about ten.
+       which cuts set-up on the kit's models by about ten. The deck starts
+       from its initial conditions without an operating point and
+       integrates with Gear. CI still took 240.8 minutes of CPU against 150
+       (Bazlow design failures, section 19).
      - The CPU time of every bench, taken from signoff's logs, is recorded
        in the document Bazlow CPU time.
    * - R6
@@ -73,7 +76,7 @@ yet, and that part stands in ``signoff/pending``.
        offset sigma from one mismatch deck of 32 amplifiers per mode, SNM and
        write margin from decks of 30 cells.
      - ``make assign`` in CI, with [[rebuilt]] entries for the cell map and
-       netlists. Its CPU time (26.2 CPU-minutes) is recorded in the
+       netlists. Its CPU time (14.7 CPU-minutes) is recorded in the
        document Bazlow CPU time.
    * - R7
      - A read that flips no Q bit hides a dead read.

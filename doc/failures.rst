@@ -137,7 +137,8 @@ not the truncation error, sets their timing. Low mode keeps 0.2 ns. Looser
 tolerances failed as well: reltol of 2e-3 and trtol of 14 or 30 moved
 access by 9 % to 11 % in a 24-cycle fast-mode run at tt. Device bypass moved
 access by 0.2 % and power by 0.01 % there and ran 20 % faster, so it is kept
-in the macro deck.
+in the macro deck. Gear integration later replaced the 0.2 ns step (section
+17).
 
 13. Active power above 0.54 mW
 ==============================
@@ -238,3 +239,25 @@ limit and every configuration's delay in the same direction, and the
 search with the faster decks gave the same map and slowest cells as before,
 but the delays in the slowest-cell records at ff are short by that much.
 Not mended.
+
+19. CI over its CPU budget
+==========================
+
+CI must take at most 150 minutes of user CPU, with no run over 20 minutes.
+Each round of changes below was measured by a whole CI run on a clean clone
+on an 8-core AMD EPYC. KLU, device bypass in the macro deck and a 20 ps step
+in the offset decks (section 12) left 361 minutes. Operating points without
+``.ic`` (section 16), the reuse of the uniform-map delays when the map holds
+one configuration, the breakpoint grid of the sense bench, the narrower
+second offset search and Gear integration in the macro and column decks
+(section 17) brought it to 240.8 minutes and 36.3 minutes of wall time
+(Bazlow CPU time, section 1). The ten macro runs are 178 of those minutes,
+and the longest took 1,197 s. Each of their time points evaluates every one
+of the 3,184 kit transistors at least once, over 17,408 equations, and the
+82 cycles of the pattern took 6,700 to 7,800 accepted time points at each
+corner. Run two at a time, a 25-cycle macro run took 0.83 to 0.88 times its
+CPU time with seven or eight runs at once, so sharing the cores is not the
+main cost. The settings that would cut the time points further (a looser
+truncation tolerance or the trapezoidal rule, sections 12 and 17) read
+access 4 to 12 % long. The budget therefore stays missed, and the macro runs
+stand within 3 s of the 20-minute limit with eight runs sharing the machine.

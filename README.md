@@ -65,8 +65,9 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below come from the CI run of commit "Install the klayout module
-in CI, which draws the column" (`.ci/run` in a clean clone), which ran every
+The figures below come from the CI run of commit "Give a cell that the read
+flips a negative read SNM, take the lobes beside the stable points, and plant
+the pull-down fault in the c1 cell" (`.ci/run` in a clean clone), which ran every
 row at every corner that it names. Each cell gives the worst figure over those
 corners and where it was found. Rows marked extracted simulate the drawn
 column's extraction (capacitance only) in every column of the array, with the
@@ -77,13 +78,13 @@ hand-written cells.
 |---|---|---|---|
 | macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | extracted |
 | fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
-| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 2.02 ns at ss (0.94 ns at ff) | extracted |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.87 ns at ss (0.91 ns at ff) | extracted |
 | low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.584 mW | extracted |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.585 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
 | snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
-| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 45.6 at fs | extracted |
-| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 66.9 at ff | extracted |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 44.5 at fs | extracted |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 65.4 at ff | extracted |
 | leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.385 | extracted |
 | column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
 
@@ -91,11 +92,15 @@ hand-written cells.
 access devices), because with the strapped wordline the standard-Vt access
 devices read more than 20 % slower than the all-lvt cell. It records row 0 of
 column 15 as the slowest cell overall, and that column is drawn
-(`doc/column.rst`). `signoff run signoff/column.toml` passes DRC, LVS,
+(Bazlow drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
 extraction and column_pattern. Active power misses the 0.54 mW aim of the
-design review (`doc/design_review.rst`, case R13), and CI took 361 minutes of
-CPU against a budget of 150 (`doc/cpu.rst`). The rows that are not met or not
-built yet are listed in `signoff/pending`.
+design review (Bazlow design review, case R13), and CI took 240.8 minutes of
+CPU against a budget of 150 (Bazlow CPU time, section 1). Low-mode access at
+1.35 V, which no row limits, was 4.63 ns at ss. The macro decks integrate
+with Gear, which read access 2.8 % (fast mode) and 4.2 % (low mode) longer
+than runs with a 0.02 or 0.05 ns step over the first 25 cycles at ss (Bazlow
+design failures, section 17). The rows that are not met or not built yet are
+listed in `signoff/pending`.
 
 ## 4. Use
 
