@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from bazlow import macro_deck, netlist, pattern, spice
-from bazlow.netlist import COLUMNS, CONFIGS, ROWS, wordlines
+from bazlow.netlist import COLUMNS, CONFIGS, wordlines
 
 # Leakage settles within tens of ns at 125 C once the latches start from their
 # held levels (spice.hold), and the average is taken over the second half of
@@ -44,17 +44,9 @@ def single_measures():
 
 
 def array_holds(instance, drawn=()):
-    lines = []
-    for row in range(ROWS):
-        word = pattern.checker(row)
-        for column in range(COLUMNS):
-            bit = (word >> column) & 1
-            for net, level in (("q", bit), ("qb", 1 - bit)):
-                node = netlist.inner("%s.xcol%d" % (instance, column), "xcell%d" % row,
-                                     net, column in drawn)
-                lines.append(spice.hold("%s_%d_%d_%s" % (instance, row, column, net), node,
-                                        "{vdd}" if level else "0"))
-    return lines
+    return [spice.hold("%s_%d_%d_%s" % (instance, row, column, net), node,
+                       "{vdd}" if level else "0")
+            for row, column, net, node, level in netlist.stored(instance, pattern.checker, drawn)]
 
 
 def deck():

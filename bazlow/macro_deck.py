@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from bazlow import assign, netlist, pattern, spice, timing
-from bazlow.netlist import COLUMNS, ROWS
+from bazlow.netlist import COLUMNS
 
 GENERATED = spice.ROOT / "generated"
 
@@ -171,14 +171,9 @@ def deck():
               "* Cells hold the inverse checkerboard, so that the first pass flips each",
               "* of them, and the output latches hold the inverse of the first read."]
     drawn = drawn_columns()
-    for row in range(ROWS):
-        word = pattern.checker(row) ^ pattern.MASK
-        for column in range(COLUMNS):
-            bit = (word >> column) & 1
-            node = lambda net: netlist.inner("xmacro.xarray.xcol%d" % column, "xcell%d" % row,
-                                             net, column in drawn)
-            lines.append(".ic v(%s)=%s v(%s)=%s" % (
-                node("q"), "{vdd}" if bit else "0", node("qb"), "0" if bit else "{vdd}"))
+    inverse = lambda row: pattern.checker(row) ^ pattern.MASK
+    for row, column, net, node, level in netlist.stored("xmacro.xarray", inverse, drawn):
+        lines.append(".ic v(%s)=%s" % (node, "{vdd}" if level else "0"))
     start = pattern.reset_q()
     for column in range(COLUMNS):
         bit = (start >> column) & 1

@@ -85,6 +85,21 @@ def inner(column, instance, net, drawn):
     """
     return "%s.%s%s%s" % (column, instance, "_" if drawn else ".", net)
 
+def stored(array, words, drawn=(), rows=ROWS, columns=COLUMNS):
+    """Storage nodes of an array instance with their levels (1 or 0).
+
+    words(row) is the word that the row holds. Yields (row, column, net,
+    node, level) for q and qb of every cell.
+    """
+    for row in range(rows):
+        word = words(row)
+        for column in range(columns):
+            bit = (word >> column) & 1
+            for net, level in (("q", bit), ("qb", 1 - bit)):
+                node = inner("%s.xcol%d" % (array, column), "xcell%d" % row, net, column in drawn)
+                yield row, column, net, node, level
+
+
 def wordlines(prefix="WL"):
     return " ".join("%s%d" % (prefix, row) for row in range(ROWS))
 

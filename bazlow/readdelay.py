@@ -82,16 +82,9 @@ def fill(delay, cell_map, rows):
 
 def holds(rows, columns):
     """Sources that set the checkerboard in the cells at time zero."""
-    lines = []
-    for row in range(rows):
-        word = pattern.checker(row)
-        for column in range(columns):
-            bit = (word >> column) & 1
-            cell = "xarray.xcol%d.xcell%d" % (column, row)
-            for node, level in (("q", bit), ("qb", 1 - bit)):
-                lines.append(spice.hold("%d_%d_%s" % (row, column, node), "%s.%s" % (cell, node),
-                                        "{vdd}" if level else "0"))
-    return lines
+    return [spice.hold("%d_%d_%s" % (row, column, net), node, "{vdd}" if level else "0")
+            for row, column, net, node, level
+            in netlist.stored("xarray", pattern.checker, rows=rows, columns=columns)]
 
 
 # ------------------------------------------------------------------------------

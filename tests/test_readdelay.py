@@ -39,5 +39,17 @@ class Holds(unittest.TestCase):
         self.assertTrue(all(HOLD.match(line) for line in holds))
 
 
+class Stored(unittest.TestCase):
+
+    # Row 0 holds 0b01 and row 1 holds 0b10, and column 1 is drawn.
+    def test_levels_and_drawn_names(self):
+        found = list(netlist.stored("xa", lambda row: 1 << row, drawn={1}, rows=2, columns=2))
+        self.assertEqual(found, [
+            (0, 0, "q", "xa.xcol0.xcell0.q", 1), (0, 0, "qb", "xa.xcol0.xcell0.qb", 0),
+            (0, 1, "q", "xa.xcol1.xcell0_q", 0), (0, 1, "qb", "xa.xcol1.xcell0_qb", 1),
+            (1, 0, "q", "xa.xcol0.xcell1.q", 0), (1, 0, "qb", "xa.xcol0.xcell1.qb", 1),
+            (1, 1, "q", "xa.xcol1.xcell1_q", 1), (1, 1, "qb", "xa.xcol1.xcell1_qb", 0)])
+
+
 if __name__ == "__main__":
     unittest.main()
