@@ -250,14 +250,16 @@ in the offset decks (section 12) left 361 minutes. Operating points without
 ``.ic`` (section 16), the reuse of the uniform-map delays when the map holds
 one configuration, the breakpoint grid of the sense bench, the narrower
 second offset search and Gear integration in the macro and column decks
-(section 17) brought it to 240.8 minutes and 36.3 minutes of wall time
-(Bazlow CPU time, section 1). The ten macro runs are 178 of those minutes,
-and the longest took 1,197 s. Each of their time points evaluates every one
+(section 17) brought it to 232.1 minutes and 34.1 minutes of wall time
+(Bazlow CPU time, section 1). The ten macro runs are 169.5 of those minutes,
+and the longest took 1,306 s, over the 20-minute limit (1,197 s in the run
+before, on the same decks). Each of their time points evaluates every one
 of the 3,184 kit transistors at least once, over 17,408 equations, and the
 82 cycles of the pattern took 6,700 to 7,800 accepted time points at each
 corner. Run two at a time, a 25-cycle macro run took 0.83 to 0.88 times its
 CPU time with seven or eight runs at once, so sharing the cores is not the
 main cost. The settings that would cut the time points further (a looser
 truncation tolerance or the trapezoidal rule, sections 12 and 17) read
-access 4 to 12 % long. The budget therefore stays missed, and the macro runs
-stand within 3 s of the 20-minute limit with eight runs sharing the machine.
+access 4 to 12 % long. The budget therefore stays missed, and with eight
+runs sharing the machine the slowest macro run lands on either side of the
+20-minute limit.
