@@ -85,6 +85,7 @@ def inner(column, instance, net, drawn):
     """
     return "%s.%s%s%s" % (column, instance, "_" if drawn else ".", net)
 
+
 def stored(array, words, drawn=(), rows=ROWS, columns=COLUMNS):
     """Storage nodes of an array instance with their levels (1 or 0).
 

@@ -65,14 +65,20 @@ def models(entry, seed, header=None):
     return text
 
 
+def search_windows(windows, span, count):
+    """Each instance's search window, the whole range where none is given."""
+    windows = windows or [(-span, span)] * count
+    if len(windows) != count:
+        raise ValueError("%d search windows for %d instances" % (len(windows), count))
+    return windows
+
+
 def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=None,
          cell=CELL, windows=None):
     """Offset deck: a bisection per instance by alter, inside its own window."""
     if count < 2:
         raise ValueError("at least two instances are needed for a sigma")
-    windows = windows or [(-span, span)] * count
-    if len(windows) != count:
-        raise ValueError("%d search windows for %d instances" % (len(windows), count))
+    windows = search_windows(windows, span, count)
     vdd = float(entry["vdd"])
     lines = [
         "* sense amplifier offset, %s, %g C, %g V, %d instances"
@@ -163,9 +169,7 @@ def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS, windows=None):
     possibly outside the window, and raises OutsideWindow. An inverted output
     always ends so.
     """
-    windows = windows or [(-span, span)] * count
-    if len(windows) != count:
-        raise ValueError("%d search windows for %d instances" % (len(windows), count))
+    windows = search_windows(windows, span, count)
     offsets = []
     for i, (low, high) in enumerate(windows):
         for k in range(steps):
