@@ -64,7 +64,7 @@ yet, and that part stands in ``signoff/pending``.
        nodes it reads, and every ngspice run uses the hs compatibility mode,
        which cuts set-up on the kit's models by about ten. The deck starts
        from its initial conditions without an operating point and
-       integrates with Gear. CI still took 232.1 minutes of CPU against 150
+       integrates with Gear. CI still took 232 to 256 minutes of CPU against 150
        (Bazlow design failures, section 19).
      - The CPU time of every bench, taken from signoff's logs, is recorded
        in the document Bazlow CPU time.

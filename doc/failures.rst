@@ -250,10 +250,10 @@ in the offset decks (section 12) left 361 minutes. Operating points without
 ``.ic`` (section 16), the reuse of the uniform-map delays when the map holds
 one configuration, the breakpoint grid of the sense bench, the narrower
 second offset search and Gear integration in the macro and column decks
-(section 17) brought it to 232.1 minutes and 34.1 minutes of wall time
-(Bazlow CPU time, section 1). The ten macro runs are 169.5 of those minutes,
-and the longest took 1,306 s, over the 20-minute limit (1,197 s in the run
-before, on the same decks). Each of their time points evaluates every one
+(section 17) brought it to 232 to 256 minutes and 34 to 38 minutes of wall
+time in three CI runs on the same decks (Bazlow CPU time, section 1). The ten
+macro runs are 170 to 187 of those minutes, and the longest took 1,197 to
+1,306 s, over the 20-minute limit in two of the three runs. Each of their time points evaluates every one
 of the 3,184 kit transistors at least once, over 17,408 equations, and the
 82 cycles of the pattern took 6,700 to 7,800 accepted time points at each
 corner. Run two at a time, a 25-cycle macro run took 0.83 to 0.88 times its

@@ -65,9 +65,9 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below come from the CI run of commit "List an array's storage
-nodes and levels in one place for the macro's initial conditions and the leak
-and read-delay holds" (`.ci/run` in a clean clone), which ran every
+The figures below come from the CI run of commit "Check the offset search
+windows in one helper for the deck and the replay, and space the storage-node
+lister like its neighbours" (`.ci/run` in a clean clone), which ran every
 row at every corner that it names. Each cell gives the worst figure over those
 corners and where it was found. Rows marked extracted simulate the drawn
 column's extraction (capacitance only) in every column of the array, with the
@@ -94,7 +94,7 @@ devices read more than 20 % slower than the all-lvt cell. It records row 0 of
 column 15 as the slowest cell overall, and that column is drawn
 (Bazlow drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
 extraction and column_pattern. Active power misses the 0.54 mW aim of the
-design review (Bazlow design review, case R13), and CI took 232.1 minutes of
+design review (Bazlow design review, case R13), and CI took 255.8 minutes of
 CPU against a budget of 150 (Bazlow CPU time, section 1). Low-mode access at
 1.35 V, which no row limits, was 4.63 ns at ss. The macro decks integrate
 with Gear, which read access 2.8 % (fast mode) and 4.2 % (low mode) longer
