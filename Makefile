@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= ss
-JOBS    ?= 8
+JOBS    ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -86,8 +86,10 @@ snm:
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
 
+# Runs share the memory bus. With eight at once on eight cores a macro run
+# took 1.55 times its CPU time alone, with four 1.10 times and with two 1.04.
 signoff:
-	status=0; for config in $(SIGNOFF); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(SIGNOFF); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # The open items are printed whatever the verdict, so that CI shows them.
 check: all test
