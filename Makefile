@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCH_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
 
-.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm test check signoff clean
+.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm logic flow test check signoff clean
 
 all: synth assign benches column-gds
 
@@ -78,6 +78,13 @@ macro: synth
 
 snm:
 	$(PYTHON) -m bazlow.snm report --corner $(CORNER) --vdd 1.62 --vdd 1.35 --folder build/snm/$(CORNER)
+
+# Controller logic bench and reset test, and the stock OpenROAD flow
+logic: synth
+	$(PYTHON) -m bazlow.logic
+
+flow: synth
+	$(PYTHON) -m bazlow.flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

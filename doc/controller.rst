@@ -68,3 +68,73 @@ of the bench, and each took 71 to 122 s of ngspice CPU time.
 The ff, -40 C, 1.98 V and ff, -40 C, 1.65 V runs are crossings outside the
 signoff corners. Their wordline-to-SAE bound was taken from the ff record of
 ``make assign``, which is at 125 C.
+
+3. Place, route and static timing
+=================================
+
+The synthesized controller (``build/synth/controller.v``) is placed and
+routed by the stock OpenROAD flow with ``python3 -m bazlow.flow``, which
+runs into ``build/flow/controller/`` and prints the figures of the bench
+``flow``. The flow's settings are in ``flow/config.mk`` and its constraints
+in ``flow/controller.sdc``. Timing is judged on the routed database with the
+parasitics extracted, one corner loaded at a time, at the fast-mode period of
+10 ns with a derate of 0.95 early and 1.05 late.
+
+The two corners are listed below.
+
+======  ==================================  =====================================
+Corner  Liberty                             Use
+======  ==================================  =====================================
+slow    sky130_fd_sc_hd__ss_n40C_1v60       setup, and hold repair in the flow
+fast    sky130_fd_sc_hd__ff_n40C_1v95       hold, and setup repair in the flow
+======  ==================================  =====================================
+
+Every hand-instantiated cell (the latches, the delay stages, the stop mux,
+the latch gate and the strobe gates and drivers) is marked dont_touch before
+the floorplan, and the bench fails if any of them is missing or resized in
+the routed database. Ports are not buffered. No clock tree is built, because
+gate_drive drives the 23 latch gates as drawn.
+
+The constraints below are needed by the self-timed parts of the controller.
+
+========================  ==========================================================
+Path                      Constraint and reason
+========================  ==========================================================
+Inputs to latches         Input delay of 1 ns, the hold time of the benches. The
+                          setup check is made at the latch opening edge with time
+                          borrowing up to the closing edge, and the hold check at
+                          the closing edge (CLK rising through gate_drive/A).
+Sense tap to latch gate   The arc gate_drive/B to X is disabled. The tap rises
+                          while CLK already holds the gate high, which STA cannot
+                          see, and it would otherwise close the latches a whole
+                          chain late.
+Latch outputs             Output delay of 0 against the next CLK rise, so the
+                          address and data are settled before the access.
+CLK in the strobe gates   CLK is used as data. Every strobe edge is checked
+                          against the next CLK rise, which also times the decode
+                          from the latches as a gating setup.
+Delay chain               The falling SAE through the sense tap is a timed path,
+                          which bounds the chain's delay after CLK falls. Both
+                          taps are timed at 10 ns, which covers low mode at 40 ns.
+FAST                      False path, because it is a static mode pin.
+RST_N to the strobes      False path, because assertion is asynchronous. Release
+                          is timed through reset_latch.
+========================  ==========================================================
+
+With the tap's arc disabled, the latch reopening is modeled at CLK falling.
+In silicon it comes later by the tap's fall delay, which is about 2.3 ns at
+the slow corner, so the setup slack of paths launched by the reopening
+(2.09 ns at the slow corner) is optimistic by that amount. The reopening
+is not yet timed by the flow.
+
+The results of the flow run are listed below.
+
+========================  ========  ==========
+Figure                    Limit     Result
+========================  ========  ==========
+Route violations          0         0
+Setup slack, worst        >= 0 ns   2.088 ns (slow)
+Hold slack, worst         >= 0 ns   0.116 ns (fast)
+========================  ========  ==========
+
+The flow run took 85 s of CPU time on one thread.

@@ -74,9 +74,12 @@ module controller #(
     sky130_fd_sc_hd__dlxtn_1 ce_latch    (.D(CE),    .GATE_N(gate_n), .Q(ce_l));
     sky130_fd_sc_hd__dlxtn_1 we_latch    (.D(WE),    .GATE_N(gate_n), .Q(we_l));
 
-    // Reset asserts at once through RST_N but releases only at a CLK rising
-    // edge through its latch, so a release in the high phase starts no access.
-    sky130_fd_sc_hd__dlxtn_1 reset_latch (.D(RST_N), .GATE_N(gate_n), .Q(rst_l));
+    // Reset asserts at once through RST_N and clears its own latch, so the
+    // access stays off until a CLK rising edge finds RST_N high, even after a
+    // pulse that starts and ends within one high phase.
+    sky130_fd_sc_hd__dlrtn_1 reset_latch (
+        .D(RST_N), .GATE_N(gate_n), .RESET_B(RST_N), .Q(rst_l)
+    );
 
     // ------------------------------------------------------------------------
     // Access decode

@@ -1,0 +1,92 @@
+// ------------------------------------------------------------------------------
+// controller_model.sv          reference model of the controller's access
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module controller_model #(
+    parameter int  FAST_STAGES = 2,
+    parameter int  LOW_STAGES  = 3,
+    parameter real STAGE_NS    = 0.2
+) (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CE,
+    input  logic        WE,
+    input  logic        FAST,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [3:0]  A_L,
+    output logic [15:0] D_L,
+    output logic        PCH_N,
+    output logic        WL_EN,
+    output logic        WDE,
+    output logic        SAE
+);
+
+    logic stop  = 1'b0;
+    logic tap   = 1'b0;
+    logic open  = 1'b1;
+    logic start = 1'b0;
+    logic reading;
+
+    // ------------------------------------------------------------------------
+    // Taps
+    // ------------------------------------------------------------------------
+
+    // Transport delays, so that each CLK edge reaches both taps whatever the
+    // pulse width. FAST is a static pin, changed only between accesses.
+    real sense_ns, stop_ns;
+
+    always @(CLK) begin
+        sense_ns = (FAST ? FAST_STAGES : LOW_STAGES) * STAGE_NS;
+        stop_ns  = sense_ns - STAGE_NS;
+        stop <= #(stop_ns) CLK;
+        tap  <= #(sense_ns) CLK;
+    end
+
+    // ------------------------------------------------------------------------
+    // Access start and reset
+    // ------------------------------------------------------------------------
+
+    // An access is decided at the rising edge from the pins. A reset asserted
+    // during the access ends it, and the next access starts at the first
+    // rising edge with RST_N high.
+    always @(posedge CLK) begin
+        open    = 1'b0;
+        start   = RST_N && CE;
+        reading = !WE;
+    end
+
+    always @(negedge RST_N) start = 1'b0;
+
+    always @(negedge CLK) start = 1'b0;
+
+    always @(negedge tap) if (!CLK) open = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Latched address and data
+    // ------------------------------------------------------------------------
+
+    always @(posedge CLK) begin
+        A_L = A;
+        D_L = D;
+    end
+
+    always @(open or A or D) begin
+        if (open) begin
+            A_L = A;
+            D_L = D;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Strobes
+    // ------------------------------------------------------------------------
+
+    assign PCH_N = start;
+    assign WL_EN = start && !(reading && stop);
+    assign WDE   = start && !reading;
+    assign SAE   = start && reading && tap;
+
+endmodule
