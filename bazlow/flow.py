@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bazlow import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 NETLIST = ROOT / "build" / "synth" / "controller.v"
@@ -92,22 +94,10 @@ def hand_cells(text):
 
 def check_schematic(netlist_text, spice_text):
     """Raise unless the controller subcircuit holds the netlist's cells."""
-    cells, inside = [], False
-    for line in spice_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "controller"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX":
-            cells.append(words[-1])
-    routed = [match.group(1) for match in map(INSTANCE.match, netlist_text.splitlines()) if match]
-    if not cells:
-        raise FlowError("no controller subcircuit in the schematic netlist")
-    if sorted(cells) != sorted(routed):
-        raise FlowError("the schematic netlist and the routed netlist hold different cells")
+    try:
+        logic.same_cells(logic.instances(netlist_text), logic.spice_cells(spice_text))
+    except logic.BenchError as error:
+        raise FlowError(str(error)) from None
 
 
 def check_kept(netlist_text, slack_text):

@@ -11,9 +11,11 @@ from bazlow.flow import FlowError
 CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """
+module controller (CLK);
   sky130_fd_sc_hd__and3_1 _0_ (
   sky130_fd_sc_hd__dlxtn_1 \\address[0].latch  (
   sky130_fd_sc_hd__dlygate4sd1_1 sense_stage (
+endmodule
 """
 
 
