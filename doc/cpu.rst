@@ -9,37 +9,39 @@ Bazlow CPU time
 1. Continuous integration
 =========================
 
-The times below come from the CI run of commit "Check the offset search
-windows in one helper for the deck and the replay, and space the storage-node
-lister like its neighbours" (``time bash .ci/run`` in a clean clone with an
-empty home folder) on an AMD EPYC with 8 cores. Every ngspice run uses one
-thread, the hs compatibility mode and KLU, and signoff ran up to eight at
-once. The time of a run is the span between its command file and its last
-file in signoff's run folder, so it is elapsed time with up to eight runs
-sharing eight cores.
+The times below come from the CI run of commit "Compare the flow's netlist
+with the schematic through the logic bench's cell check" (``time bash
+.ci/run`` in a clean clone with an empty home folder) on an AMD EPYC with 8
+cores. Every ngspice run uses one thread, the hs compatibility mode and KLU,
+and signoff and ``make assign`` ran up to three decks at once (JOBS in the
+Makefile). The time of a run is the span between its command file and its
+last file in signoff's run folder, so it is elapsed time with up to three
+runs sharing the machine.
 
 The table lists each bench.
 
 =========================  ======  ==================  ==============
 Bench                      Runs    Each                Total
 =========================  ======  ==================  ==============
-macro, fast mode           5       1,065 to 1,232 s    95.7 min
-macro, low mode, 1.35 V    5       909 to 1,277 s      91.0 min
-sense                      20      94 to 136 s         39.5 min
-snm                        300     1 to 6 s            6.8 min
-leak                       1       65 s                1.1 min
-column (drawn column)      5       35 to 40 s          3.1 min
+macro, fast mode           5       788 to 1,039 s      74.5 min
+macro, low mode, 1.35 V    5       764 to 920 s        70.2 min
+sense                      20      81 to 105 s         32.6 min
+snm                        300     1 to 2 s            6.2 min
+flow (controller)          1       87 s                1.5 min
+leak                       1       40 s                0.7 min
+logic (controller)         1       3 s                 0.1 min
+column (drawn column)      5       51 to 56 s          4.5 min
 =========================  ======  ==================  ==============
 
-The whole run took 37.7 minutes of wall time and 255.8 minutes of user CPU
-time, against 58.5 and 361 minutes in the CI run of commit "Install the
-klayout module in CI, which draws the column". It misses the budget of 150
-minutes of user CPU, and the longest run, the low-mode macro run at ss, took
-1,277 s, over the limit of 20 minutes. The two CI runs before it, on the same
-decks, took 240.8 and 232.1 minutes of CPU, with their longest runs at 1,197
-and 1,306 s, so the figures move by about 10 % from run to run. The ten macro
-runs alone took 186.7 minutes. What was tried, and why the rest stays, is
-given in the Bazlow design failures document, sections 12, 16, 17 and 19.
+The whole run took 74.7 minutes of wall time and 208.4 minutes of user CPU
+time. It misses the budget of 150 minutes of user CPU. The longest run, the
+fast-mode macro run at ss, took 1,039 s, within the limit of 20 minutes. The
+CI run of commit "Run at most three benches and three assignment decks at
+once, because runs sharing the memory bus take up to 1.55 times their CPU
+time", without the logic and flow benches, took 209.6 minutes, and the last
+run with eight decks at once took 255.8 minutes, with its longest run at
+1,277 s. What was tried, and why the rest stays, is given in the Bazlow
+design failures document, sections 12, 16, 17 and 19.
 
 2. Assignment search
 ====================

@@ -250,16 +250,58 @@ in the offset decks (section 12) left 361 minutes. Operating points without
 ``.ic`` (section 16), the reuse of the uniform-map delays when the map holds
 one configuration, the breakpoint grid of the sense bench, the narrower
 second offset search and Gear integration in the macro and column decks
-(section 17) brought it to 232 to 256 minutes and 34 to 38 minutes of wall
-time in three CI runs on the same decks (Bazlow CPU time, section 1). The ten
-macro runs are 170 to 187 of those minutes, and the longest took 1,197 to
-1,306 s, over the 20-minute limit in two of the three runs. Each of their time points evaluates every one
-of the 3,184 kit transistors at least once, over 17,408 equations, and the
-82 cycles of the pattern took 6,700 to 7,800 accepted time points at each
-corner. Run two at a time, a 25-cycle macro run took 0.83 to 0.88 times its
-CPU time with seven or eight runs at once, so sharing the cores is not the
-main cost. The settings that would cut the time points further (a looser
-truncation tolerance or the trapezoidal rule, sections 12 and 17) read
-access 4 to 12 % long. The budget therefore stays missed, and with eight
-runs sharing the machine the slowest macro run lands on either side of the
-20-minute limit.
+(section 17) brought it to 232 to 256 minutes in three CI runs, with the
+slowest macro run over the 20-minute limit in two of them.
+
+The ten macro runs were 170 to 187 of those minutes. Each time point of a
+macro run evaluates every one of the 3,184 kit transistors at least once,
+over 17,408 equations (five internal nodes a transistor, from the kit
+model's source and drain resistance and body network), and the 82 cycles of
+the pattern take 6,700 to 7,800 accepted time points. The ngspice accounting
+of a 10-cycle run at tt gave 5,625 Newton iterations for 936 accepted and 201
+rejected time points, with 71 % of the time spent loading the devices and
+14 % factoring the matrix. Device bypass cut the load time by 20 % only.
+
+The following settings were tried on the first 25 cycles at ss against the
+reference runs of section 17 (the last row on 10 cycles at tt), and none was
+kept:
+
+=====================================  ============  ==================================
+Setting                                Time points   Result
+=====================================  ============  ==================================
+Charge tolerance 1e-13 (fast mode)     -48 %         32 bit errors, access 15 % short
+Charge tolerance 3e-14 (fast mode)     -34 %         access 7 % longer than with Gear
+Relative tolerance 2e-3                -27 %, -18 %  power 1.8 % higher (fast mode)
+Relative tolerance 1.5e-3              -16 %, -12 %  low-mode access 2.1 % longer
+Inputs changed as CLK falls            -6 %          the inputs no longer move while
+                                                     CLK is high
+Absolute and voltage tolerance,        under 2 %     Newton iterations within 2 %
+iteration limit
+=====================================  ============  ==================================
+
+Runs at once slow each other, most likely because each run's device state
+is larger than the 8 MiB cache that they share. Identical 10-cycle runs took
+1.04, 1.10, 1.2 to 1.35 and 1.55 times the CPU time of a lone run with two,
+four, six and eight at once. signoff and ``make assign`` therefore run at most three
+decks at once (JOBS in the Makefile). The CI run of commit "Run at most three
+benches and three assignment decks at once, because runs sharing the memory
+bus take up to 1.55 times their CPU time" took 209.6 minutes of CPU and 72.4
+minutes of wall time, and its slowest run (the low-mode macro run at ss)
+took 1,073 s, within the 20-minute limit. The ten macro runs took 132.7 of
+those minutes, so the budget of 150 minutes stays missed after three rounds
+of changes. With the controller's logic and flow benches added, the CI run
+of commit "Compare the flow's netlist with the schematic through the logic
+bench's cell check" took 208.4 minutes (Bazlow CPU time, section 1).
+
+20. Reset pulse within one high phase
+=====================================
+
+The controller's logic bench asserts and releases RST_N in every pair of
+CLK phases. A pulse that started and ended within one high phase let the
+access resume when RST_N rose, so PCH_N, WL_EN, WDE or SAE came back high and
+SAE could fire twice in one cycle (18 failures in the bench). The reset latch had
+closed at the rising edge with RST_N high and still held 1. The latch is now
+a sky130_fd_sc_hd__dlrtn_1 whose RESET_B is RST_N, so any reset clears it at
+once and the access stays off until a rising edge finds RST_N high. The bench
+then gave no failures, and ``make assign`` rebuilt every generated file
+unchanged on the new controller.

@@ -65,10 +65,9 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below come from the CI run of commit "Check the offset search
-windows in one helper for the deck and the replay, and space the storage-node
-lister like its neighbours" (`.ci/run` in a clean clone), which ran every
-row at every corner that it names. Each cell gives the worst figure over those
+The figures below come from the CI run of commit "Compare the flow's netlist
+with the schematic through the logic bench's cell check" (`.ci/run` in a
+clean clone), which ran every row at every corner that it names. Each cell gives the worst figure over those
 corners and where it was found. Rows marked extracted simulate the drawn
 column's extraction (capacitance only) in every column of the array, with the
 controller and decoder as schematics; rows marked schematic simulate the
@@ -83,10 +82,15 @@ hand-written cells.
 | active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.585 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
 | snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
-| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 44.5 at fs | extracted |
-| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 65.4 at ff | extracted |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 52.8 at fs | extracted |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 63.2 at ff | extracted |
 | leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.385 | extracted |
 | column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
+| logic_bench, controller bench failures | 0 | 0 | gate level |
+| logic_reset, outputs unknown after reset | 0 | 0 | gate level |
+| flow_routing, route violations in the stock flow | 0 | 0 | routed |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.088 ns at slow | routed |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns at fast | routed |
 
 `make assign` gives every cell configuration c1 (standard-Vt pull-downs, lvt
 access devices), because with the strapped wordline the standard-Vt access
@@ -94,13 +98,19 @@ devices read more than 20 % slower than the all-lvt cell. It records row 0 of
 column 15 as the slowest cell overall, and that column is drawn
 (Bazlow drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
 extraction and column_pattern. Active power misses the 0.54 mW aim of the
-design review (Bazlow design review, case R13), and CI took 255.8 minutes of
+design review (Bazlow design review, case R13), and CI took 208.4 minutes of
 CPU against a budget of 150 (Bazlow CPU time, section 1). Low-mode access at
 1.35 V, which no row limits, was 4.63 ns at ss. The macro decks integrate
 with Gear, which read access 2.8 % (fast mode) and 4.2 % (low mode) longer
 than runs with a 0.02 or 0.05 ns step over the first 25 cycles at ss (Bazlow
-design failures, section 17). The rows that are not met or not built yet are
-listed in `signoff/pending`.
+design failures, section 17). The flow's setup slack does not yet time the
+reopening of the input latches at the sense tap's falling edge, so it is
+optimistic by up to that tap's fall delay (Bazlow controller timing, section
+3). The sense figures moved from 44.5 at fs and 65.4 at ff in the CI run
+before the reset latch became a latch with its own reset. That latch adds
+transistors to the netlist, which most likely changed the mismatch draws of
+every sample. The two controllers were not compared without mismatch. The
+rows that are not met or not built yet are listed in `signoff/pending`.
 
 ## 4. Use
 
@@ -136,6 +146,8 @@ Single benches are run one corner at a time:
 | `make column-gds` | draw the column of the slowest cell and the four bit cells into `build/column/` |
 | `make column-pex` | extract the drawn column into `build/extracted/` |
 | `signoff run signoff/column.toml` | DRC, LVS, extraction and the pattern of the drawn column alone |
+| `make logic` | controller logic bench and reset test in Icarus on the synthesized netlist |
+| `make flow` | controller through the stock OpenROAD flow (sky130hd), with its route violations and slack |
 
 ## 5. Files
 
@@ -146,7 +158,8 @@ Single benches are run one corner at a time:
 | `generated/` | cell map, column and array netlists and the slowest-cell record, written by `make assign` |
 | `netlist/` | macro top level |
 | `layout/` | the klayout.db script that draws the column and the bit cells |
-| `benches/` | plain ngspice decks run by signoff |
+| `benches/` | plain ngspice decks run by signoff, and the controller's SystemVerilog benches (`benches/logic/`) |
+| `flow/` | the controller's OpenROAD flow settings and constraints |
 | `bazlow/` | assignment search, deck generators and measurements |
 | `scripts/` | controller netlist writer and the layout picture |
 | `tests/` | unit tests, their cases and the planted faults (`tests/faults/`) |
