@@ -93,8 +93,8 @@ flow: synth
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-# Runs share the memory bus. With eight at once on eight cores a macro run
-# took 1.55 times its CPU time alone, with four 1.10 times and with two 1.04.
+# Runs at once slow each other. With eight at once on eight cores a macro
+# run took 1.55 times its CPU time alone, with four 1.10 times and with two 1.04.
 signoff:
 	status=0; for config in $(SIGNOFF); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 

@@ -5,7 +5,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -395,13 +394,13 @@ def measure(record, fast, vdd, lead_ns):
 # ------------------------------------------------------------------------------
 
 def run(entry, fast, folder, controller=CONTROLLER):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = spice.child_seconds()
     spice.run(deck(entry, fast, controller), folder, "control")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spice.child_seconds() - start
     record = load(Path(folder) / WAVES)
     lead = sense_lead_ns(fast, entry["name"])
     figures, failures = measure(record, fast, float(entry["vdd"]), lead)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = cpu
     figures["mosfets"], figures["resistors"] = map(float, device_count(controller))
     figures["violations"] = float(len(failures))
     return figures, failures

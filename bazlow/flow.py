@@ -6,13 +6,12 @@ import argparse
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from bazlow import logic
+from bazlow import logic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -153,10 +152,9 @@ def flow(work, netlist):
                "CONTROLLER_NETLIST=%s" % netlist,
                "NUM_CORES=1",
                "route"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = spice.child_seconds()
     run(command, work / "flow.log", env)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = spice.child_seconds() - start
 
     route_log = work / "logs" / STAGE / "5_2_route.log"
     if not route_log.is_file():

@@ -5,10 +5,11 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from bazlow.spice import child_seconds
 
 ROOT        = Path(__file__).resolve().parent.parent
 BENCHES     = ROOT / "benches" / "logic"
@@ -142,11 +143,6 @@ def sdf_errors(text):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def call(command, folder, log):
     try:

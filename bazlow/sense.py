@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -545,11 +544,6 @@ def settings():
     return found
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def bench_cells(netlist_text, folder):
     """Kit buffers that the cell netlist lacks, written beside the deck."""
     names = sorted({CLOCK_DRIVER, DRIVER, LOAD})
@@ -574,9 +568,9 @@ def run(generated, env):
     library = [netlist_text, buffer_text]
     library += [(CELLS / ("bitcell_%s.sp" % config)).read_text() for config in CONFIGS]
     text, devices = build(plan, env["fast"], env["header"], env["netlist"], buffers, library)
-    start = child_seconds()
+    start = spice.child_seconds()
     spice.run(text, folder, "read")
-    read_seconds = child_seconds() - start
+    read_seconds = spice.child_seconds() - start
 
     time, values = waves.load(folder / WAVES, len(VECTORS))
     begin, end = (1e-9 * value for value in read_window(env["fast"]))
@@ -589,10 +583,10 @@ def run(generated, env):
     amplifier = folder / "sense_amp.spice"
     amplifier.write_text(subcircuit_text(netlist_text, "sense_amp"))
     entry = {"process": env["process"], "vdd": env["vdd"], "temp": env["temp"]}
-    start = child_seconds()
+    start = spice.child_seconds()
     _, sigma = offset.measure(entry, folder / "offset", seed=env["seed"], header=header_text,
                               cell=amplifier.resolve())
-    offset_seconds = child_seconds() - start
+    offset_seconds = spice.child_seconds() - start
     split_mv = 1e3 * read.split
     notes = [
         "%s mode, %s: row %d, column %d, %s storing %d" % (

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -136,6 +137,12 @@ def run(deck, folder, name="run"):
     if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|failed!", text, re.M):
         raise RuntimeError("ngspice failed on %s, see %s" % (path, log))
     return figures(text)
+
+
+def child_seconds():
+    """CPU time of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def figures(text):
