@@ -5,6 +5,8 @@
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= ss
+MODE    ?= low
+TEMP    ?= 125
 JOBS    ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF := $(filter-out %.limits.toml,$(CONFIGS))
@@ -14,7 +16,7 @@ export TMPDIR := /tmp
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCH_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
 
-.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm logic flow test check signoff clean
+.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm model model-report logic flow test check signoff clean
 
 all: synth assign benches column-gds
 
@@ -78,6 +80,14 @@ macro: synth
 
 snm:
 	$(PYTHON) -m bazlow.snm report --corner $(CORNER) --vdd 1.62 --vdd 1.35 --folder build/snm/$(CORNER)
+
+# Model of errors and noise, both modes at every corner, or one mode at one
+# temperature at every corner
+model: synth column-pex
+	$(PYTHON) -m bazlow.model_report --jobs $(JOBS)
+
+model-report: synth column-pex
+	$(PYTHON) -m bazlow.model_report --mode $(MODE) --temp $(TEMP) --jobs $(JOBS)
 
 # Controller logic bench and reset test, and the stock OpenROAD flow
 logic: synth

@@ -245,37 +245,32 @@ def read_window(fast, cycle=1):
     return begin, begin + timing.period(fast) / 2
 
 
-def stop_ns(fast):
-    return read_window(fast, READS)[1] + TAIL_NS
+def stop_ns(fast, reads=READS):
+    return read_window(fast, reads)[1] + TAIL_NS
 
 
-def grid(fast):
+def grid(fast, reads=READS):
     """Breakpoint source: one corner every GRID_PS through the start of each read."""
     fast = int(fast)
     spacing = GRID_PS[fast] * 1e-3
     count = int(round(WINDOW_NS[fast] / spacing))
-    points, level = ["0 0"], 0
-    for cycle in range(1, 1 + READS):
+    windows = []
+    for cycle in range(1, 1 + reads):
         begin = timing.rise(fast, cycle)
-        for index in range(count + 1):
-            level = 1 - level
-            points.append("%.4fn %d" % (begin + index * spacing, level))
-    lines = ["vgrid grid 0 pwl("]
-    for start in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[start:start + 8]))
-    lines[-1] += ")"
-    return lines
+        windows.append((begin, begin + count * spacing))
+    return spice.breakpoints(windows, spacing)
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(plan, fast, header, cells, buffers, devices=None):
-    """Read-path deck: one idle cycle with CLK running, then two reads of one cell.
+def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=()):
+    """Read-path deck: one idle cycle with CLK running, then reads of one cell.
 
     A read that flips its cell after the sense amplifier has latched shows up
-    as a wrong Q at the end of the second read.
+    as a wrong Q at the end of the second read. Probes are saved after the
+    vectors of VECTORS.
     """
     fast = int(fast)
     row, column = plan.row, plan.column
@@ -314,7 +309,7 @@ def deck(plan, fast, header, cells, buffers, devices=None):
         "* inputs through kit buffers",
     ]
     clock = []
-    for cycle in range(1 + READS):
+    for cycle in range(1 + reads):
         begin = timing.rise(fast, cycle)
         clock += [(begin, high), (begin + half, "0")]
     lines += [
@@ -405,19 +400,19 @@ def deck(plan, fast, header, cells, buffers, devices=None):
         level(1 - plan.bit), netlist.inner("xcolumn", "xsense", "qb", plan.drawn), level(plan.bit)))
 
     saved = ["v(sae)", "v(wl%d)" % row, "v(ws%d)" % column,
-             "v(xcolumn.bl)", "v(xcolumn.blb)", "v(q)"]
-    lines += ["", "* breakpoints through each read"] + grid(fast)
+             "v(xcolumn.bl)", "v(xcolumn.blb)", "v(q)"] + list(probes)
+    lines += ["", "* breakpoints through each read"] + grid(fast, reads)
     lines += [
         "",
         ".option trtol=%g" % TRTOL,
-        ".tran 5p %gn 0 %s" % (stop_ns(fast), MAX_STEP),
+        ".tran 5p %gn 0 %s" % (stop_ns(fast, reads), MAX_STEP),
     ] + spice.control_tail(saved, WAVES)
     return "\n".join(lines) + "\n"
 
 
-def build(plan, fast, header, cells, buffers, library_text):
+def build(plan, fast, header, cells, buffers, library_text, reads=READS, probes=()):
     """Deck with its device count, refused above the read-path budget."""
-    text = deck(plan, fast, header, cells, buffers)
+    text = deck(plan, fast, header, cells, buffers, reads=reads, probes=probes)
     library = {}
     for part in library_text + [text]:
         library.update(subcircuits(part))
@@ -434,7 +429,7 @@ def build(plan, fast, header, cells, buffers, library_text):
     if devices > DEVICE_LIMIT:
         raise BenchError("read-path deck has %d kit devices, more than %d"
                          % (devices, DEVICE_LIMIT))
-    return deck(plan, fast, header, cells, buffers, devices), devices
+    return deck(plan, fast, header, cells, buffers, devices, reads, probes), devices
 
 
 # ------------------------------------------------------------------------------
@@ -528,8 +523,10 @@ def margin(split_mv, sigma_mv):
 # Run
 # ------------------------------------------------------------------------------
 
-def settings():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "FAST")
+def settings(seeded=True):
+    """Run settings from signoff's environment; a run without mismatch has no seed."""
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP", "FAST")
+    names += ("SEED",) if seeded else ()
     missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
     if missing:
         raise BenchError("not set: " + " ".join("SIGNOFF_" + name for name in missing))
@@ -537,16 +534,17 @@ def settings():
     try:
         found["vdd"] = float(found["vdd"])
         found["temp"] = float(found["temp"])
-        found["seed"] = int(found["seed"])
+        if seeded:
+            found["seed"] = int(found["seed"])
         found["fast"] = 1 if float(found["fast"]) > 0.5 else 0
     except ValueError as error:
         raise BenchError("unreadable setting: %s" % error)
     return found
 
 
-def bench_cells(netlist_text, folder):
-    """Kit buffers that the cell netlist lacks, written beside the deck."""
-    names = sorted({CLOCK_DRIVER, DRIVER, LOAD})
+def bench_cells(netlist_text, folder, names=(CLOCK_DRIVER, DRIVER, LOAD)):
+    """Kit cells that the cell netlist lacks, written beside the deck."""
+    names = sorted(set(names))
     missing = [name for name in names if name not in subcircuits(netlist_text)]
     if not missing:
         return None, ""

@@ -280,13 +280,16 @@ def supplied(entry, vdd):
     return entry
 
 
-def read_deck(config, entry, vdd=None, samples=SAMPLES, seed=SEED, cells=CELLS):
-    """Deck of `samples` cells, each as two open half cells on one input sweep."""
+def read_deck(config, entry, vdd=None, samples=SAMPLES, seed=SEED, cells=CELLS, models=None):
+    """Deck of `samples` cells, each as two open half cells on one input sweep.
+
+    models replaces the kit header, and must switch mismatch on and set no seed.
+    """
     check_config(config)
     entry = supplied(entry, vdd)
     lines = [
         "* read SNM of %s, %d cells, %s" % (config, samples, entry["name"]),
-        spice.header(entry, mismatch=True),
+        models or spice.header(entry, mismatch=True),
         ".option seed=%d" % seed,
         ".include %s/halfcell_%s.sp" % (cells, config),
         "",
@@ -383,11 +386,12 @@ def column(columns, name, path):
     return columns[name]
 
 
-def run_read_deck(config, entry, vdd, folder, samples=SAMPLES, seed=SEED, cells=CELLS):
+def run_read_deck(config, entry, vdd, folder, samples=SAMPLES, seed=SEED, cells=CELLS,
+                  models=None):
     folder = Path(folder)
     path = folder / "read_snm.txt"
     path.unlink(missing_ok=True)
-    spice.run(read_deck(config, entry, vdd, samples, seed, cells), folder, "read_snm")
+    spice.run(read_deck(config, entry, vdd, samples, seed, cells, models), folder, "read_snm")
     scale, columns = read_columns(path)
     sweep = columns[scale]
     values = []

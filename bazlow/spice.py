@@ -101,6 +101,26 @@ def control_tail(saved, data):
             "wrdata %s %s" % (data, vectors), ".endc", ".end"]
 
 
+def breakpoints(windows, spacing_ns, name="grid"):
+    """Source that puts a breakpoint every spacing_ns through each (begin, end) window.
+
+    ngspice has no step limit that changes with time, so the corners of this
+    source, on a node of its own, hold the step short where it matters and
+    leave it to the truncation error control elsewhere.
+    """
+    points, level = ["0 0"], 0
+    for begin, end in windows:
+        count = int(round((end - begin) / spacing_ns))
+        for index in range(count + 1):
+            level = 1 - level
+            points.append("%.4fn %d" % (begin + index * spacing_ns, level))
+    lines = ["v%s %s 0 pwl(" % (name, name)]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Stored data
 # ------------------------------------------------------------------------------

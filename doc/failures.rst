@@ -305,3 +305,51 @@ a sky130_fd_sc_hd__dlrtn_1 whose RESET_B is RST_N, so any reset clears it at
 once and the access stays off until a rising edge finds RST_N high. The bench
 then gave no failures, and ``make assign`` rebuilt every generated file
 unchanged on the new controller.
+
+21. Model read delay three times short
+======================================
+
+The first model gave a cell its full read current from the moment its
+wordline crossed VDD/2 at the driver. Its access from CLK agreed with the
+transistor read within 0.5 % at ss in both modes, because the access is set
+by the sense tap, but its read delay to a 6 sigma split at ss, 1.62 V was
+16 ps against 47 ps in the assignment record. A cell draws little current
+while its wordline is below about half the supply, and the wordline at
+ss takes about 0.1 ns from 10 to 90 %. The model now follows the wordline
+as a linear edge with the driver's measured 10 to 90 % time, tabulates the
+read current of each configuration at eight wordline levels, and integrates
+the charge drawn from the bitline. Its read delay at ss became 57 ps in fast
+mode and 153 ps in low mode, against 47 ps and 131 ps in the assignment
+record, whose 6 sigma is taken from its own offset decks. The access moved
+by less than 0.1 %.
+
+22. Reset released too close to the clock edge
+==============================================
+
+The model's strobe deck first released RST_N 1.0 ns before its one CLK
+edge. At ss, -40 C, 1.35 V the reset latch had not settled when the edge
+closed it, the access enable came 1.6 ns after CLK, the wordline never
+rose, and SAE still fired. The macro is reset with RST_N released 9 ns
+(fast mode) and 38 ns (low mode) before the first rising edge, where it
+works, and the datasheet gives those times as the tested reset recovery.
+The strobe deck now holds RST_N and CE high from the start, so the operating
+point settles the open latches. A shorter recovery time was not
+characterized.
+
+23. Standby decks at the lowest gmin
+===================================
+
+The model's standby decks read each figure at gmin 1e-18 and 1e-17 with a
+matching abstol, and refuse a figure that moves by more than 1 % between
+the two. At tt, 25 C the single-cell deck found no operating point at an
+abstol of 1e-18, and neither did a deck that held the controller, the
+decoder and one column's write driver and sense amplifier, at 125 C and
+25 C. A fall back to gmin 1e-17 and 1e-16 stopped ``make model`` at ss,
+1.35 V, 25 C, where the column's 0.15 pA moved by 1.6 % between those two.
+The decks now fall back first to an abstol of 1e-16, a thousandth of the
+smallest current read, with gmin still at 1e-18 and 1e-17, and the column's
+periphery has a deck of its own, driven to the standby levels of the
+controller's outputs. In the ``make model`` run of the design of this
+section, 26 of the 60 standby decks converged at an abstol of 1e-18 and the
+other 34 at 1e-16, none needed the next decade of gmin, and every figure
+held within 1 %.
