@@ -51,8 +51,9 @@ slow_column    5.00 x 48.69    the column, ports labelled on metal in the top ce
    :width: 120px
 
 The picture is made by ``python3 scripts/layout_png.py
-build/column/slow_column.gds doc/column_layout.png`` from the layout of the
-current assignment.
+build/column/slow_column.gds doc/column_layout.png --run RUN`` from the
+layout that ``make column-gds`` drew in the CI run of commit a938c53, and
+it names that run beneath the cell's bounding box.
 
 2. Ports
 ========

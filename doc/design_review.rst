@@ -225,20 +225,24 @@ Active power by block is listed below, from ``python3 -m bazlow.power
 --corner tt --column build/extracted/slow_column.spice``, which runs the
 macro deck at tt, 1.8 V, 100 MHz with each block on its own supply and the
 drawn column's extraction, and takes the same window as the macro bench.
-Each column is one run of the design named in its heading.
+Each column is one run of the design named in its heading. The last column
+is the run on the CI clone of commit a938c53 ("Add the model of errors and
+noise with its block simulations and bench, the c0 reference fault, and the
+datasheet figure and table scripts"), after the reset latch became a latch
+with its own reset; the macro bench of that CI run gave 0.585 mW.
 
-==================================  ===========  ==============  ==============
-Block                               Strapped     Pairs halved,   Read pulse
+==================================  ===========  ==============  ==============  ==============
+Block                               Strapped     Pairs halved,   Read pulse      Commit a938c53
                                     wordline     driver          one stage
                                     and c1 map   downsized       shorter
-==================================  ===========  ==============  ==============
-Controller                          0.220 mW     0.211 mW        0.210 mW
-Row decoder                         0.046 mW     0.047 mW        0.048 mW
-Cells                               0.013 mW     0.011 mW        0.011 mW
-Precharge                           0.167 mW     0.152 mW        0.150 mW
-Write drivers, sense amplifiers     0.198 mW     0.167 mW        0.167 mW
-Total                               0.644 mW     0.588 mW        0.585 mW
-==================================  ===========  ==============  ==============
+==================================  ===========  ==============  ==============  ==============
+Controller                          0.220 mW     0.211 mW        0.210 mW        0.213 mW
+Row decoder                         0.046 mW     0.047 mW        0.048 mW        0.046 mW
+Cells                               0.013 mW     0.011 mW        0.011 mW        0.014 mW
+Precharge                           0.167 mW     0.152 mW        0.150 mW        0.144 mW
+Write drivers, sense amplifiers     0.198 mW     0.167 mW        0.167 mW        0.171 mW
+Total                               0.644 mW     0.588 mW        0.585 mW        0.588 mW
+==================================  ===========  ==============  ==============  ==============
 
 The first column is the design with the strapped wordline and the c1 map
 before the sense amplifier was resized. The reasons why the total stays

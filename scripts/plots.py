@@ -214,7 +214,7 @@ def leakage(args):
                           linestyle="none", color=colours[key], markeredgecolor="black",
                           markeredgewidth=0.5)
             axis.plot([], [], marker="*", linestyle="none", color="white",
-                      markeredgecolor="black", label="leak bench, tt")
+                      markeredgecolor="black", label="leak bench, tt (extracted)")
         axis.set_yscale("log")
         axis.set_xticks(range(len(CORNERS)), ticks, fontsize=8)
         axis.set_title("%g C" % temp, fontsize=9)

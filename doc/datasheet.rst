@@ -1,0 +1,592 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst          Bazlow macro datasheet
+.. ----------------------------------------------------------------------------
+
+================================================
+Bazlow 16 x 16 hybrid dual-Vt SRAM, SKY130
+================================================
+
+1. Description
+==============
+
+Bazlow is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the packet
+buffer of a sub-GHz radio SoC. The buffer idles hot between packets, so the
+macro is built for low array standby current at 125 C. Every bit cell carries
+one of four threshold configurations in one footprint, and an assignment
+search gives each cell the configuration with the least standby current
+whose read delay, read SNM and write margin still hold. A static mode pin
+selects fast mode (100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz,
+1.35 to 1.65 V). The macro has one supply for the array, the periphery and
+the controller, and no column multiplexer, so each access moves one whole
+word.
+
+.. code-block:: text
+
+      A[3:0] D[15:0] CE WE            CLK  FAST  RST_N
+         |                             |    |     |
+     +---v--------------------+   +----v----v-----v----------------+
+     | input latches          |   | controller (SystemVerilog,     |
+     | open while CLK is low  |   | sky130_fd_sc_hd cells)         |
+     | and the tap is low     |   | pch_n, wl_en, wde, sae         |
+     +---+------------+-------+   | sae from a delay-chain tap     |
+         | a_l        | d_l       +--+--------+-------+-------+----+
+         v            |              | wl_en  | pch_n | wde   | sae
+     +--------------+ |              v        v       v       v
+     | row decoder  | |  +------------------------------------------+
+     | 2 x 2:4      | +->| array: 16 columns x 16 hybrid cells      |
+     | predecoders, |    |   poly wordlines strapped by metal 3     |
+     | 16 NAND2 and |--->|   column: precharge and equalize, cells, |
+     | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
+     +--------------+    |   sense amplifier with SR output latch   |
+                         +--------------------+---------------------+
+                                              v
+                                           Q[15:0]
+
+The four cell configurations are listed below. Every configuration has
+pull-ups of pfet_01v8 at W 0.42 um, L 0.35 um, pull-downs at W 1.05 um and
+access devices at W 0.42 um, both at L 0.15 um.
+
+=============  ==============  ==============
+Configuration  Pull-down       Access
+=============  ==============  ==============
+c0             nfet_01v8_lvt   nfet_01v8_lvt
+c1             nfet_01v8       nfet_01v8_lvt
+c2             nfet_01v8_lvt   nfet_01v8
+c3             nfet_01v8       nfet_01v8
+=============  ==============  ==============
+
+Every figure in this datasheet is tagged by the netlist that made it:
+
+- *extracted*: the drawn column's capacitance-only extraction stands in
+  every column of the array, with the controller and decoder as schematics;
+- *schematic*: the hand-written cells, with junction areas and estimated
+  wire loads;
+- *model*: the Python model (``make model``), from block simulations at the
+  same corner;
+- *gate level* and *routed*: the synthesized and the routed controller.
+
+2. Ports
+========
+
+The ports of subcircuit ``bazlow`` (``netlist/bazlow.sp``) are listed below.
+A, D, CE and WE pass through sky130_fd_sc_hd__dlxtn_1 latches that are open
+while CLK is low and close at its rising edge. They reopen only when the
+sense tap falls after CLK has fallen.
+
+==========  =========  ==========================================================
+Port        Direction  Description
+==========  =========  ==========================================================
+CLK         in         access while high, precharge while low
+RST_N       in         asynchronous reset, active low; holds precharge on and
+                       every wordline low
+CE          in         chip enable
+WE          in         write enable (1 write, 0 read)
+FAST        in         static mode pin: 1 fast mode, 0 low-voltage mode
+A[3:0]      in         word address
+D[15:0]     in         write data
+Q[15:0]     out        read data, held by the SR latches until the next read
+VDD, VSS    supply     one supply
+==========  =========  ==========================================================
+
+3. Operating modes and conditions
+=================================
+
+The operating conditions are listed below. Data is held from -40 to 125 C
+in both modes.
+
+==================  ===========  ============  ===================
+Mode                FAST         Clock         Supply
+==================  ===========  ============  ===================
+Fast                1            100 MHz       1.62 to 1.98 V
+Low-voltage         0            25 MHz        1.35 to 1.65 V
+Standby             either       stopped low   as the mode
+==================  ===========  ============  ===================
+
+In standby the clock is stopped low, every wordline is low and the bitlines
+are precharged, while the array holds its data. A read opens the wordline
+of the addressed word for one delay stage in fast mode and two in low mode,
+then closes it one stage before SAE rises. A write holds the wordline open
+until CLK falls.
+
+The corners at which every figure is judged are listed below. In the kit's
+library, sf is fast nfet with slow pfet and fs is slow nfet with fast pfet.
+
+======  =======  ======  ===========  ======================
+Corner  Process  VDD     Temperature  Resistance and
+                                      capacitance
+======  =======  ======  ===========  ======================
+tt      tt       1.80 V  25 C         typical
+ss      ss       1.62 V  -40 C        high
+ff      ff       1.98 V  125 C        low
+sf      sf       1.62 V  125 C        typical
+fs      fs       1.62 V  125 C        typical
+======  =======  ======  ===========  ======================
+
+Low-voltage mode is run at 1.35 V at each of these corners.
+
+4. Timing
+=========
+
+The clock, setup and hold of the macro are set by its benches. Every
+cycle starts at a rising edge of CLK with a 50 % duty cycle and 0.1 ns
+edges. A, D, CE and WE change once a cycle, a hold time after the rising
+edge, so that they are set up for the next edge. The macro bench runs the
+pattern with the times below, and the self-checking controller bench
+changes every input one hold time after the rising edge.
+
+====================================  ===========  =============  ==========
+Timing                                Fast mode    Low-voltage    Tag
+                                                   mode
+====================================  ===========  =============  ==========
+Clock period                          10 ns        40 ns          extracted
+Input setup before the rising edge    9.0 ns       38.0 ns        extracted
+Input hold after the rising edge      1.0 ns       2.0 ns         extracted
+RST_N high before the first edge      9.0 ns       38.0 ns        extracted
+Read access from the rising edge,     0.91 to      1.95 to        extracted
+over the five corners                 1.87 ns      4.63 ns
+====================================  ===========  =============  ==========
+
+Setup, hold and reset recovery are the times that the benches apply and
+pass at every corner, not the least times at which the macro still works.
+The read access at each corner, from the macro bench of the CI run of
+commit a938c53, is listed below. Access is the time from the rising edge of
+CLK at VDD/2 to the last Q bit of a read that crosses VDD/2, the worst over
+every read of the pattern. Fast mode is run at each corner's own supply,
+low-voltage mode at 1.35 V.
+
+======  ============  ============  =====================
+Corner  Fast mode     Low-voltage   Supply in fast mode
+                      mode, 1.35 V
+======  ============  ============  =====================
+tt      1.128 ns      2.736 ns      1.80 V
+ss      1.872 ns      4.627 ns      1.62 V
+ff      0.911 ns      1.947 ns      1.98 V
+sf      1.397 ns      2.392 ns      1.62 V
+fs      1.499 ns      2.553 ns      1.62 V
+======  ============  ============  =====================
+
+Low-voltage access has no limit in the specification. Fast-mode access is
+the row fast_access (at most 5 ns, stretch 3 ns).
+
+5. Results
+==========
+
+Every row of the specification, with its limit and its figure at each
+corner, is listed below. The table is written by
+``scripts/datasheet_tables.py`` from the figures of the CI run of commit
+a938c53, and the last column gives each row's tag. Every row is met.
+
+.. include:: datasheet_results.rst
+
+The logic and flow rows run once, with no corner of the kit's transistor
+models, and the table gives their one figure under tt. The logic bench
+simulates the synthesized netlist with zero-delay kit models, and the flow
+judges its own slow and fast Liberty corners with a 5 % derate: the worst
+setup slack, 2.088 ns, is at the slow corner and the worst hold slack,
+0.116 ns, at the fast corner. The model rows give the model's read access
+against a transistor read of the slowest recorded cell in the same bench
+(section 11).
+
+6. Standby current
+==================
+
+Standby is the clock stopped low: every wordline low, the bitlines
+precharged, the array holding its data. The currents below come from
+``make model`` run on the CI clone of commit a938c53 after that CI run
+(tag model). The model sums the standby current of each cell, with its
+precharged bitlines, over the cell map; the periphery is the controller and
+decoder plus sixteen columns' write driver and sense amplifier, in standby.
+The all-lvt array is the same array with every cell of configuration c0.
+Fast mode is at each corner's own supply, low-voltage mode at 1.35 V.
+
+At 125 C:
+
+======  ======  ===========  ============  =====  ==============
+Corner  VDD     Hybrid (nA)  All-lvt (nA)  Ratio  Periphery (nA)
+======  ======  ===========  ============  =====  ==============
+tt      1.80 V  50.84        131.92        0.385  23.32
+ss      1.62 V  18.11        35.38         0.512  11.40
+ff      1.98 V  181.30       734.27        0.247  164.00
+sf      1.62 V  211.19       481.60        0.439  37.17
+fs      1.62 V  30.58        47.21         0.648  80.54
+tt      1.35 V  39.67        91.09         0.435  19.48
+ss      1.35 V  16.79        30.52         0.550  10.96
+ff      1.35 V  126.18       377.52        0.334  90.29
+sf      1.35 V  175.53       381.72        0.460  32.87
+fs      1.35 V  28.34        40.96         0.692  68.04
+======  ======  ===========  ============  =====  ==============
+
+At 25 C:
+
+======  ======  ===========  ============  =====  ==============
+Corner  VDD     Hybrid (nA)  All-lvt (nA)  Ratio  Periphery (nA)
+======  ======  ===========  ============  =====  ==============
+tt      1.80 V  0.653        1.455         0.449  0.339
+ss      1.62 V  0.151        0.254         0.595  0.076
+ff      1.98 V  2.891        12.892        0.224  1.452
+sf      1.62 V  3.109        7.263         0.428  0.300
+fs      1.62 V  0.135        0.229         0.587  0.118
+tt      1.35 V  0.189        0.629         0.300  0.034
+ss      1.35 V  0.029        0.105         0.275  0.011
+ff      1.35 V  1.245        4.742         0.263  0.208
+sf      1.35 V  2.349        5.254         0.447  0.184
+fs      1.35 V  0.034        0.100         0.342  0.036
+======  ======  ===========  ============  =====  ==============
+
+The standby current of one cell of each configuration at tt, 1.8 V is
+listed below, from the same run.
+
+=============  ===========  ==========
+Configuration  125 C (nA)   25 C (pA)
+=============  ===========  ==========
+c0             0.515        5.7
+c1 (used)      0.199        2.5
+c2             0.422        4.9
+c3             0.105        1.7
+=============  ===========  ==========
+
+Every standby deck ran at gmin 1e-18 and again at 1e-17, and a figure counts
+only where the two agree within 1 %. Of the 60 standby decks of that run,
+26 ran with an abstol of 1e-18 and 34 with an abstol of 1e-16, a thousandth
+of the smallest current read, because they found no operating point with the
+lower abstol (Bazlow design failures, section 23). None fell back to the
+next decade of gmin.
+
+The leak bench of the CI run, which simulates both whole arrays with the
+drawn column's extraction at tt, 1.8 V, 125 C (tag extracted), gives
+52.48 nA for the hybrid array, 136.43 nA for the all-lvt array, a ratio of
+0.385 against the limit of at most 0.85 (stretch 0.70), and 23.16 nA for the
+periphery. The model's sum of single cells is 3.1 % (hybrid) and 3.3 %
+(all-lvt) below the bench.
+
+.. image:: leakage.png
+   :width: 600px
+
+The figure is made by ``python3 scripts/plots.py leakage --model
+build/model/model.json`` from the same ``make model`` run.
+
+7. Active power
+===============
+
+Active power is the supply current times VDD averaged over the
+alternating stretch of the macro bench's pattern, a write and a read in
+turn, where every access moves all sixteen bits, at 100 MHz in fast mode
+and 25 MHz in low-voltage mode. The figures come from the macro bench of
+the CI run of commit a938c53 (tag extracted). The row active_power limits
+the figure at tt, 1.8 V, 100 MHz to at most 0.6 mW.
+
+======  ===================  =====================
+Corner  Fast mode, 100 MHz,  Low-voltage mode,
+        corner's supply      25 MHz, 1.35 V
+======  ===================  =====================
+tt      0.585 mW (1.80 V)    0.082 mW
+ss      0.475 mW (1.62 V)    0.084 mW
+ff      0.754 mW (1.98 V)    0.086 mW
+sf      0.461 mW (1.62 V)    0.082 mW
+fs      0.485 mW (1.62 V)    0.090 mW
+======  ===================  =====================
+
+The share of each block at tt, 1.8 V, 100 MHz is listed below, from
+``python3 -m bazlow.power --corner tt --column
+build/extracted/slow_column.spice`` run on the CI clone of commit a938c53
+after that CI run (tag extracted). It runs the macro deck with each block on
+its own supply, and its total is 0.5 % above the macro bench's.
+
+==================================  ===========
+Block                               Power
+==================================  ===========
+Controller                          0.213 mW
+Row decoder                         0.046 mW
+Cells                               0.014 mW
+Precharge                           0.144 mW
+Write drivers, sense amplifiers     0.171 mW
+Total                               0.588 mW
+==================================  ===========
+
+Active power is above the aim of 0.54 mW that the Bazlow design review
+(case R13) sets below the limit. The read bitline falls almost to ground
+within the shortest wordline pulse that the delay chain gives, so a read
+costs the precharge about as much as a write, and the controller's share
+goes into clocking 23 input latches and driving PCH_N, SAE and WDE across
+sixteen columns (Bazlow design failures, section 13).
+
+8. Read stability and sense margin
+==================================
+
+The read SNM is the butterfly of a cell with its wordline and bitlines at
+VDD, for 30 mismatch samples of the configuration in use, c1, at each
+corner (snm bench of the CI run of commit a938c53, tag schematic). The
+figure is the mean minus 3 sigma of the 30 samples.
+
+======  ========================  ========================
+Corner  At 1.62 V (mV)            At 1.35 V (mV)
+        limit at least 100 mV     limit at least 70 mV
+======  ========================  ========================
+tt      304.6                     224.2
+ss      344.8                     239.4
+ff      253.2                     200.0
+sf      230.0                     181.4
+fs      320.0                     255.4
+======  ========================  ========================
+
+The butterfly curves of the worst corner, sf at 1.62 V, are plotted below.
+Their sample with the smallest read SNM gives 242.1 mV.
+
+.. image:: butterfly.png
+   :width: 600px
+
+The figure is made by ``python3 scripts/plots.py butterfly --config c1``
+from the snm bench's curves at sf, 1.62 V in the same CI run.
+
+The sense margin is the split between BL and BLB at the rise of SAE over
+the sense amplifier's offset sigma, for the slowest recorded cell. The sense
+bench of the same CI run simulates that read with the drawn column's
+extraction, in two mismatch samples of the read path, and takes the offset
+sigma from 16 mismatched sense amplifiers (tag extracted). The worst sample
+at each corner is listed below, beside the model bench's margin, split and
+failure estimates of the same run (tag model). The model's probability that
+a cell misreads is the Gaussian tail Q(dV / sigma_offset) of its split at
+SAE, and the array's is the sum over the 256 cells.
+
+======  ====  ==========  ===========  ============  ===========  ============
+Corner  Mode  Sense       Model        Model split   log10 P,     log10 P,
+              bench       margin       at SAE (mV)   slowest      array
+              (sigma)     (sigma)                    cell
+======  ====  ==========  ===========  ============  ===========  ============
+tt      fast  82.8        62.1         1048          -840         -838
+ss      fast  96.2        72.5         1098          -1142        -1140
+ff      fast  58.7        40.2         824           -353         -351
+sf      fast  64.0        47.4         853           -490         -487
+fs      fast  52.8        35.4         629           -274         -272
+tt      low   83.8        71.9         1085          -1125        -1123
+ss      low   94.1        88.4         1220          -1697        -1695
+ff      low   63.2        47.0         798           -481         -478
+sf      low   73.9        64.1         1062          -895         -892
+fs      low   68.3        46.4         756           -469         -466
+======  ====  ==========  ===========  ============  ===========  ============
+
+Both benches are far above the 6 sigma of rows sense_fast and sense_low.
+The model's split at SAE is 7 to 34 % below the transistor read of the
+model bench (at ss in fast mode 1098 mV against 1495 mV), so its failure
+estimates lie on the safe side. A probability of 10^-274 says only that a
+Gaussian offset does not reach the split; defects and noise other than the
+offset's mismatch are not in the model.
+
+9. Cell map
+===========
+
+``make assign`` gives every one of the 256 cells configuration c1
+(standard-Vt pull-downs, lvt access devices). With the wordline strapped by
+metal 3 in every cell, the read delay at ss is the same in every column, and
+the standard-Vt access devices of c2 and c3 read more than 1.2 times slower
+than the worst all-lvt cell in both modes, so neither is allowed anywhere.
+c1 passes every read SNM and write-margin screen of the search. The search
+records row 0 of column 15 as the slowest cell overall, and that column is
+drawn.
+
+The model's read delay of each configuration on a row of that
+configuration alone is plotted below, at ss in both modes. The spread from
+column 0 to column 15 is under 0.5 ps, against about 15 ps (fast mode) and 42 ps
+(low mode) between c1 and c2.
+
+.. image:: read_delay.png
+   :width: 600px
+
+The figure is made by ``python3 scripts/plots.py read-delay --model
+build/model/model.json`` from ``make model`` run on the CI clone of commit
+a938c53 after that CI run, and its figures are tagged model. The same run's
+read delays at columns 0, 8 and 15 at every corner are in its table of read
+delays (``build/model/model.txt``).
+
+10. Drawn column
+================
+
+The column that holds the slowest cell of ``make assign`` is drawn by
+``layout/column.py`` (``make column-gds``), a klayout.db script that reads
+the cell map and the slowest-cell record in ``generated/``. On the current
+map it holds sixteen c1 cells. The same script draws one bit cell of each
+configuration, c0 to c3, in one footprint that differs only in the lvtn
+implant. The Bazlow drawn column document gives its floor plan, ports and
+extraction.
+
+==================  ==========================================================
+Item                Value
+==================  ==========================================================
+Column              5.00 um wide; sense amplifier, write driver, precharge
+                    and equalizer, a 1 um spacer and sixteen rows, odd rows
+                    mirrored, 48.69 um in all; bounding box 5.00 um x
+                    49.01 um, 245.03 um2
+Bit cell            5.00 um x 1.485 um, one footprint for c0 to c3
+Wordline            poly, strapped by a 0.4 um metal 3 line with a contact
+                    in every cell
+Bitline wiring      9.4 fF (BL) and 8.9 fF (BLB), the sum of the wire
+                    capacitances on each net in the extraction of that CI run
+DRC, LVS,           pass for the column and each of its leaf cells, in the
+extraction          CI run of commit a938c53 (``signoff run
+                    signoff/column.toml``)
+column_pattern      0 bits at all five corners at 1.35 V (tag extracted)
+==================  ==========================================================
+
+.. image:: column_layout.png
+   :width: 160px
+
+The picture is made by ``python3 scripts/layout_png.py
+build/column/slow_column.gds doc/column_layout.png --run RUN`` from the
+layout that ``make column-gds`` drew in the CI run of commit a938c53, and
+names that run beneath the cell.
+
+11. Model
+=========
+
+The model (``bazlow/model.py``) predicts the read of every cell from the
+clock edge. Its equations are listed below, one function each.
+
+===========================  ==================================================
+Quantity                     Equation
+===========================  ==================================================
+Wordline at column k         t = t_driver + ln 2 * tau_k, with the Elmore
+                             delay tau_k = sum over i <= k of R_seg * (sum over
+                             j >= i of C_j) and C_j the wire and access gates
+                             of column j
+Edge at the cell             t_10-90 = sqrt(t_driver,10-90^2 + (ln 9 * tau_k)^2)
+Bitline charge               Q(t) = integral of I_read(V_wl(t)) dt, with the
+                             read current tabulated at eight wordline levels
+Split                        dV = VDD * (1 - exp(-Q / (C_bl * VDD)))
+Read delay                   wordline at the driver to dV = 6 sigma_offset
+Access                       t_SAE + t_resolve(dV at SAE), t_resolve linear in
+                             ln dV between two characterized splits
+Sense failure                P = Q(dV / sigma_offset), P_array close to the
+                             sum over the 256 cells
+Standby                      the sum of the cells' currents, each with its
+                             precharged bitlines; periphery = controller and
+                             decoder + 16 columns' write driver and sense
+                             amplifier
+Read SNM bound               mean - 3 sigma of 30 mismatch samples
+===========================  ==================================================
+
+Its parameters come from block simulations at the same corner
+(``bazlow/characterize.py``), each through the same models header and
+netlist as the bench that uses them. They are listed below.
+
+============================  ===================================================
+Parameter                     Block simulation
+============================  ===================================================
+t_driver rise and fall,       synthesized controller, row decoder and the
+t_SAE, wordline edges         selected row's cells, with the control loads of
+                              sixteen columns, one read edge of CLK
+R_seg                         the sixteen wordline segment resistors in series
+Access gate charge            one cell of each configuration on a 0.1 ns
+                              wordline ramp, bitlines precharged
+I_read table                  one cell of each configuration at 0.3 to 1.0
+                              times VDD on its wordline, bitlines at VDD
+C_bl, t_resolve               four instances of the drawn column's extraction,
+                              precharged, then a 15 uA or 40 uA pulse on one
+                              bitline and SAE from a kit inv_8 on the load of
+                              sixteen sense amplifiers, both Q edges
+sigma_offset                  16 sense amplifiers with mismatch, one 8-step
+                              bisection each, seed 1301
+Cell standby                  one cell of each configuration holding data, at
+                              gmin 1e-18 and 1e-17
+Periphery standby             the controller and decoder, and one column's
+                              write driver and sense amplifier, in standby
+Read SNM spread               30 mismatch samples of each configuration
+============================  ===================================================
+
+The model bench of ``signoff/bazlow.toml`` runs these block simulations at
+each corner and mode, then simulates one read of the slowest recorded cell
+in the read-path deck of the sense bench without mismatch, and prints the
+difference of the two access times as ``access_error_pct``. ``make model``
+runs the same blocks in both modes at every corner with the kit's header
+and the extraction of ``make column-pex``, and ``make model-report MODE=low
+TEMP=125`` prints one mode at one temperature at every corner; run on the CI
+clone of commit a938c53, it printed its four tables in 1.3 minutes of wall
+time.
+
+The model bench's figures in the CI run of commit a938c53 are listed below:
+the model's access of the recorded slowest cell (row 0, column 15, c1,
+storing 1), the transistor read of that cell (tag extracted), their
+difference, and the model's slowest cell over the whole array (tag model).
+That cell is row 1 of column 15, which stores 0, and it reads later than the
+recorded cell wherever the output latch's falling edge resolves more slowly
+than its rising edge.
+
+======  ====  ===========  ===========  ==========  =============
+Corner  Mode  Model (ns)   Transistor   Difference  Model, slowest
+                           read (ns)                cell (ns)
+======  ====  ===========  ===========  ==========  =============
+tt      fast  0.998        0.997        +0.09 %     0.998
+ss      fast  1.505        1.504        +0.02 %     1.584
+ff      fast  0.764        0.754        +1.35 %     0.810
+sf      fast  1.231        1.226        +0.38 %     1.231
+fs      fast  1.262        1.244        +1.40 %     1.352
+tt      low   2.329        2.341        -0.53 %     2.329
+ss      low   3.713        3.731        -0.48 %     3.879
+ff      low   1.611        1.610        +0.08 %     1.712
+sf      low   2.083        2.099        -0.76 %     2.083
+fs      low   2.107        2.119        -0.55 %     2.250
+======  ====  ===========  ===========  ==========  =============
+
+The access is set mostly by the delay chain to SAE and the sense
+amplifier's resolution, so it agrees closely although the model's split at
+SAE is 7 to 34 % below the transistor read's (section 8). The transistor
+read is the read-path deck of the sense bench: the drawn column's
+extraction, the controller and decoder, and the loads of the other columns,
+with one read from a precharged state. The macro bench's access, the worst
+bit over every read of the pattern with the whole array, is longer (1.872 ns
+at ss in fast mode against 1.504 ns here). The model was not compared with
+the macro bench, and the cause of that gap was not analysed.
+
+12. Planted faults
+==================
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run``
+applies to a copy of the project, rebuilding what the patch touches. It then
+runs only the check or row that should catch the fault, at every corner of
+that row, and the fault is caught only if that check fails. The faults are
+listed below with the figure that the CI run of commit a938c53 gave on each
+patched copy.
+
+========================  ==========================================  =====================  =======================
+Fault                     Slip                                        Caught by              Figure with the fault
+========================  ==========================================  =====================  =======================
+pulldown_at_access_width  the c1 pull-down drawn at the access        snm_1v62 (schematic)   -20.3 mV at sf, 1.62 V,
+                          device's width, W 0.42 um in place of                              3 of 10 values below
+                          1.05 um                                                            100 mV
+c0_pulldown_standard_vt   the pull-down of the all-lvt reference      leakage (extracted)    ratio 0.948 at tt,
+                          cell c0 given the standard-Vt model, which                         1.8 V, 125 C (at most
+                          moves the model's c0 leakage and the                               0.85)
+                          standby ratio
+sae_on_write              SAE gated by the access enable in place of  logic_bench (gate      218 failures (at most
+                          the read decode, so it also fires on        level)                 0)
+                          writes
+lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the drawn       49 nfet_01v8 and 33
+                          pull-down of the drawn column               column                 nfet_01v8_lvt in the
+                                                                                             layout against 50 and
+                                                                                             32 in the schematic
+========================  ==========================================  =====================  =======================
+
+13. Not run
+===========
+
+The following were not run, or are not met.
+
+- Standby current is given at 125 C and 25 C only. The model's periphery
+  standby has no figure at -40 C, because its column deck moved by more
+  than 1 % over a decade of gmin there (Bazlow design failures, section 23).
+- Setup times shorter than 9.0 ns (fast mode) and 38.0 ns (low mode), hold
+  times longer than 1.0 ns and 2.0 ns, and a reset recovery shorter than
+  those setup times were not characterized.
+- The flow's setup slack does not time the reopening of the input latches
+  at the sense tap's falling edge, so it is optimistic by up to that tap's
+  fall delay (Bazlow controller timing, section 3).
+- The model was compared with the read-path deck of the sense bench only,
+  not with the macro bench, whose access is 24 % longer at ss in fast mode;
+  that gap was not analysed.
+- The crossings of the Bazlow corners and crossings document were not rerun
+  with the model bench.
+- Active power stays above the 0.54 mW aim of the design review (case R13).
+- The CI was timed on one machine with 8 cores only. On two cores, and on a
+  machine of this kind 1.6 to 1.9 times slower, it was not run (Bazlow CPU
+  time).
+- The retention mode, in which the array supply is lowered through a
+  keeper, is not built.

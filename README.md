@@ -65,19 +65,24 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 
 ## 3. Results
 
-The figures below come from the CI run of commit "Compare the flow's netlist
-with the schematic through the logic bench's cell check" (`.ci/run` in a
-clean clone), which ran every row at every corner that it names. Each cell gives the worst figure over those
-corners and where it was found. Rows marked extracted simulate the drawn
-column's extraction (capacitance only) in every column of the array, with the
-controller and decoder as schematics; rows marked schematic simulate the
-hand-written cells.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification
+at each corner, the timing, the standby current at every corner at 125 C and
+25 C, active power, read SNM and sense margin, the cell map, the drawn
+column, the model and the planted faults. The table below gives the worst
+figure of each row over its corners in the CI run of commit a938c53 ("Add
+the model of errors and noise with its block simulations and bench, the c0
+reference fault, and the datasheet figure and table scripts"), with the same
+tags as the datasheet: *extracted* rows simulate the drawn column's
+extraction (capacitance only) in every column of the array, with the
+controller and decoder as schematics; *schematic* rows the hand-written
+cells; *model* rows the Python model against an extracted transistor read;
+*gate level* and *routed* the synthesized and the routed controller.
 
-| Row | Limit | Result (worst) | Netlist |
+| Row | Limit | Result (worst) | Tag |
 |---|---|---|---|
 | macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | extracted |
 | fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
-| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.87 ns at ss (0.91 ns at ff) | extracted |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.872 ns at ss (0.911 ns at ff) | extracted |
 | low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
 | active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.585 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
@@ -85,6 +90,8 @@ hand-written cells.
 | sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 52.8 at fs | extracted |
 | sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 63.2 at ff | extracted |
 | leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.385 | extracted |
+| model_access_fast, model against transistor read access | at most 15 % | 1.40 % at fs | model |
+| model_access_low, model against transistor read access, 1.35 V | at most 15 % | 0.76 % at sf | model |
 | column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
 | logic_bench, controller bench failures | 0 | 0 | gate level |
 | logic_reset, outputs unknown after reset | 0 | 0 | gate level |
@@ -92,25 +99,19 @@ hand-written cells.
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.088 ns at slow | routed |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns at fast | routed |
 
+Standby at tt, 1.8 V, 125 C is 52.5 nA for the hybrid array, 136.4 nA for
+the all-lvt array and 23.2 nA for the periphery (leak bench, extracted).
 `make assign` gives every cell configuration c1 (standard-Vt pull-downs, lvt
-access devices), because with the strapped wordline the standard-Vt access
-devices read more than 20 % slower than the all-lvt cell. It records row 0 of
-column 15 as the slowest cell overall, and that column is drawn
-(Bazlow drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
-extraction and column_pattern. Active power misses the 0.54 mW aim of the
-design review (Bazlow design review, case R13), and CI took 208.4 minutes of
-CPU against a budget of 150 (Bazlow CPU time, section 1). Low-mode access at
-1.35 V, which no row limits, was 4.63 ns at ss. The macro decks integrate
-with Gear, which read access 2.8 % (fast mode) and 4.2 % (low mode) longer
-than runs with a 0.02 or 0.05 ns step over the first 25 cycles at ss (Bazlow
-design failures, section 17). The flow's setup slack does not yet time the
-reopening of the input latches at the sense tap's falling edge, so it is
-optimistic by up to that tap's fall delay (Bazlow controller timing, section
-3). The sense figures moved from 44.5 at fs and 65.4 at ff in the CI run
-before the reset latch became a latch with its own reset. That latch adds
-transistors to the netlist, which most likely changed the mismatch draws of
-every sample. The two controllers were not compared without mismatch. The
-rows that are not met or not built yet are listed in `signoff/pending`.
+access devices), and the drawn column is column 15 (Bazlow drawn column).
+`signoff run signoff/column.toml` passes DRC, LVS, extraction and
+column_pattern, and the four planted faults are caught. Active power misses
+the 0.54 mW aim of the design review (Bazlow design review, case R13). The
+CI run took 118.4 minutes of user CPU and 42.3 minutes of wall time on this
+machine, within the budget of 150, while a machine of this kind that ran the
+previous CI took 1.6 to 1.9 times as long on its macro runs (Bazlow CPU
+time). What was not run is listed in the datasheet, section 13. The rows
+that are not met or not built yet are listed in `signoff/pending`, which is
+empty.
 
 ## 4. Use
 
@@ -138,7 +139,9 @@ Single benches are run one corner at a time:
 | `make snm CORNER=ss` | butterfly read SNM, mean minus 3 sigma, of c0 to c3 |
 | `make assign` | assignment search into `build/assign/` |
 | `make assign-update` | copy the search's cell map and netlists into `generated/` |
-| `signoff sim signoff/bazlow.toml BENCH --corner X` | any bench (macro, snm, sense, leak) |
+| `signoff sim signoff/bazlow.toml BENCH --corner X` | any bench (macro, snm, sense, leak, model) |
+| `make model` | model of errors and noise in both modes at every corner, into `build/model/` |
+| `make model-report MODE=low TEMP=125` | the model's tables for one mode at one temperature, at every corner |
 | `python3 -m bazlow.blocks --corner X` | periphery blocks on one column |
 | `python3 -m bazlow.control_timing --corner X --fast 1` | controller and decoder timing |
 | `python3 -m bazlow.crossings NAME --bench BENCH` | one block bench at a crossing of the corners |
@@ -160,8 +163,8 @@ Single benches are run one corner at a time:
 | `layout/` | the klayout.db script that draws the column and the bit cells |
 | `benches/` | plain ngspice decks run by signoff, and the controller's SystemVerilog benches (`benches/logic/`) |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
-| `bazlow/` | assignment search, deck generators and measurements |
+| `bazlow/` | assignment search, deck generators, measurements, and the model (`model.py` its equations, `characterize.py` its block simulations) |
 | `scripts/` | controller netlist writer and the layout picture |
 | `tests/` | unit tests, their cases and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review, design failures, block figures and CPU times |
+| `doc/` | datasheet, design review, design failures, block figures and CPU times |
