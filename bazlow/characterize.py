@@ -338,7 +338,7 @@ def column(setting):
     found = {"read_current": {}, "access_gate": {}, "resolution": {}, "splits": {}}
 
     # Resolution and bitline
-    points = {}
+    points, bitlines = {}, []
     for index, (name, bit, size) in enumerate(fixtures()):
         bl, blb, q = (values[:, 1 + 3 * index + part] for part in range(3))
         trace = (bl - blb) if bit else (blb - bl)
@@ -352,11 +352,11 @@ def column(setting):
             read_at = (PULSE_AT_NS + width + SPLIT_READ) * 1e-9
             current, _ = PULSES[size]
             swing = float(numpy.interp(read_at, time, trace))
-            found.setdefault("bitlines", []).append(current * width * 1e-9 / swing)
+            bitlines.append(current * width * 1e-9 / swing)
     for bit in (0, 1):
         small, large = points[(bit, "small")], points[(bit, "large")]
         found["resolution"][bit] = model.Resolution(small[0], small[1], large[0], large[1])
-    found["bitline"] = statistics.fmean(found.pop("bitlines"))
+    found["bitline"] = statistics.fmean(bitlines)
 
     # Read current and gate charge
     base = 1 + 3 * len(fixtures())
@@ -401,8 +401,13 @@ def low_gmin_run(make_deck, folder, name):
     raise CharacterizeError("%s found no operating point at any gmin of %s" % (folder, GMIN))
 
 
-def settled(value, other, gmins, what):
-    """A leakage figure that moves by less than GMIN_TOLERANCE over a decade of gmin."""
+def settled(record, key, gmins, what):
+    """Figure key of a leakage record that moves by less than GMIN_TOLERANCE over a decade
+    of gmin, from the deck's two runs, printed as key_0 and key_1."""
+    try:
+        value, other = (record["%s_%d" % (key, index)] for index in range(2))
+    except KeyError:
+        raise CharacterizeError("%s: the deck printed no figure %s" % (what, key)) from None
     if not (value > 0 and abs(other - value) <= GMIN_TOLERANCE * value):
         raise CharacterizeError("%s: %.4g A at gmin %g and %.4g A at %g, not within %g %%"
                                 % (what, value, gmins[0], other, gmins[1], 100 * GMIN_TOLERANCE))
@@ -442,14 +447,9 @@ def leakage(setting, temps):
         folder = Path(setting.folder) / ("leak_%gC" % temp)
         record, gmins = low_gmin_run(lambda options: leakage_deck(setting, temp, options),
                                      folder, "leak")
-        table[temp] = {}
-        for config in CONFIGS:
-            try:
-                low, high = (record["leak_%s_%d" % (config, index)] for index in range(2))
-            except KeyError:
-                raise CharacterizeError("leakage deck at %g C printed no figure for %s"
-                                        % (temp, config)) from None
-            table[temp][config] = settled(low, high, gmins, "%s at %g C" % (config, temp))
+        table[temp] = {config: settled(record, "leak_%s" % config, gmins,
+                                       "%s at %g C" % (config, temp))
+                       for config in CONFIGS}
     return table
 
 
@@ -515,12 +515,7 @@ def periphery(setting, temps):
             folder = Path(setting.folder) / ("%s_%gC" % (part, temp))
             record, gmins = low_gmin_run(
                 lambda options: periphery_deck(setting, temp, options, part), folder, part)
-            try:
-                low, high = (record["%s_%d" % (part, index)] for index in range(2))
-            except KeyError:
-                raise CharacterizeError("%s deck at %g C printed no figure" % (part, temp)) \
-                    from None
-            found.append(settled(low, high, gmins, "%s at %g C" % (part, temp)))
+            found.append(settled(record, part, gmins, "%s at %g C" % (part, temp)))
         table[temp] = tuple(found)
     return table
 
