@@ -3,18 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import sys
-from collections import namedtuple
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from bazlow import leak_deck, netlist, offset, readdelay, snm, spice
+from bazlow import leak_deck, netlist, offset, readdelay, records, snm, spice
 from bazlow.netlist import COLUMNS, CONFIGS, ROWS
 
-SLOW = "ss"
+SLOW = records.SLOW
 MODES = {"fast": 1.62, "low": 1.35}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -137,10 +135,10 @@ def slowest(delay):
 # Outputs
 # ------------------------------------------------------------------------------
 
-def write_outputs(out, cell_map, records, overall):
+def write_outputs(out, cell_map, slowest_cells, overall):
     folder = Path(out) / "generated"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cell_map.txt").write_text(netlist.format_map(
+    (folder / "cell_map.txt").write_text(records.format_map(
         cell_map, banner("cell_map.txt", "Configuration of every cell, row 0 first.")))
 
     drawn = overall[1]
@@ -165,38 +163,9 @@ def write_outputs(out, cell_map, records, overall):
     text += netlist.array("array_lvt", ["column_lvt"] * COLUMNS)
     (folder / "array_lvt.sp").write_text(text)
 
-    lines = banner("slowest.txt", "Slowest assigned cell by mode and corner, and overall.")
-    lines.append("# mode corner row column configuration delay_ps")
-    for (mode, corner), (row, column, delay) in sorted(records.items()):
-        lines.append("%-4s %-6s %2d %2d %s %6.0f" % (
-            mode, corner, row, column, cell_map[row][column], delay * 1e12))
-    row, column = overall
-    lines.append("all  ss     %2d %2d %s %6s" % (row, column, cell_map[row][column], "-"))
-    (folder / "slowest.txt").write_text("\n".join(lines) + "\n")
-
-
-Record = namedtuple("Record", "row column config delay_ps")
-
-
-def drawn_column(records):
-    """Index of the drawn column: the one that holds the overall slowest cell."""
-    return records[("all", "ss")].column
-
-
-def read_records(path):
-    """Records of slowest.txt as {(mode, corner): Record}; the overall one has no delay."""
-    records = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 6 or fields[4] not in CONFIGS:
-            raise ValueError("%s: unreadable line %r" % (path, line))
-        delay = None if fields[5] == "-" else float(fields[5])
-        records[(fields[0], fields[1])] = Record(int(fields[2]), int(fields[3]), fields[4], delay)
-    if ("all", SLOW) not in records:
-        raise ValueError("%s: no overall record" % path)
-    return records
+    (folder / "slowest.txt").write_text(records.format_records(
+        cell_map, slowest_cells, overall,
+        banner("slowest.txt", "Slowest assigned cell by mode and corner, and overall.")))
 
 
 def report(out, results, allowed, cell_map, limit, hybrid):
@@ -286,12 +255,12 @@ def search(out, workers):
                                      work / ("hybrid_%s_%s" % (mode, corner)), (mode, corner))))
     hybrid.update(run_jobs(jobs, workers))
 
-    records = {}
+    slowest_cells = {}
     for key, delay in hybrid.items():
         row, column = slowest(delay)
-        records[key] = (row, column, float(delay[row, column]))
+        slowest_cells[key] = (row, column, float(delay[row, column]))
     overall = slowest(numpy.maximum(hybrid[("fast", SLOW)], hybrid[("low", SLOW)]))
-    write_outputs(out, cell_map, records, overall)
+    write_outputs(out, cell_map, slowest_cells, overall)
     return report(out, results, allowed, cell_map, limit, hybrid)
 
 

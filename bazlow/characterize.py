@@ -25,7 +25,7 @@ KIT_NAMES    = (DRIVER, STRONG, SAE_DRIVER)
 # controller's latches are open while CLK is low, so the operating point
 # settles them.
 EDGE_AT_NS   = 1.0
-STROBE_NS    = {1: 3.0, 0: 7.0}     # after the edge, past the stop and SAE at ss
+STROBE_NS    = {1: 5.0, 0: 11.0}    # after the edge, past the stop and SAE at ss
 STROBE_STEP  = {1: "10p", 0: "20p"}
 
 # Column fixture: precharge off, a current pulse sets the split, SAE fires
@@ -170,6 +170,9 @@ def strobes_deck(setting, row, row_configs):
         lines.append(spice.hold("row%d_q" % column, "xrow%d.q" % column, high if bit else "0"))
         lines.append(spice.hold("row%d_qb" % column, "xrow%d.qb" % column, "0" if bit else high))
         previous = node
+    lines.append(netlist.clamp("wl_en", ["ws%d" % (COLUMNS - 1) if index == row else "wl%d" % index
+                                         for index in range(ROWS)], "vdd", "0"))
+    lines.append("cwl_en wl_en 0 %gf" % (COLUMNS * netlist.CONTROL_COLUMN_FF))
     lines += ["", "* wire of the other wordlines"]
     for index in range(ROWS):
         if index != row:

@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy
 
-from bazlow import assign, netlist, sense, spice, timing, waves
+from bazlow import netlist, records, sense, spice, timing, waves
 from bazlow.netlist import COLUMNS, ROWS
 
 CONTROLLER = spice.ROOT / "build" / "synth" / "controller.sp"
 DECODER = spice.ROOT / "cells" / "row_decoder.sp"
+CLAMP = spice.ROOT / "cells" / "wordline_clamp.sp"
 CELL_MAP = spice.ROOT / "generated" / "cell_map.txt"
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
@@ -64,18 +65,18 @@ HIGH = 0.9   # fraction of VDD taken as still at the rail
 # slowest cell's read delay that make assign records for the mode and corner
 SENSE_LEAD = 1.5
 
-# Latest time after sae at which the far wordline of a read must be below LOW,
-# so that the bitlines float while the sense amplifier kicks them
+# Latest time after sae at which every point of a read wordline must be below
+# LOW, so that the bitlines float while the sense amplifier kicks them
 FAR_CLOSE_NS = 0.1
 SLOWEST = spice.ROOT / "generated" / "slowest.txt"
 
 
 def sense_lead_ns(fast, corner, path=SLOWEST):
     mode = "fast" if fast else "low"
-    records = assign.read_records(path)
-    if (mode, corner) not in records:
+    slowest_cells = records.read_records(path)
+    if (mode, corner) not in slowest_cells:
         raise ValueError("%s has no record for %s mode at %s" % (path, mode, corner))
-    return SENSE_LEAD * records[(mode, corner)].delay_ps / 1e3
+    return SENSE_LEAD * slowest_cells[(mode, corner)].delay_ps / 1e3
 
 
 def levels():
@@ -136,13 +137,14 @@ def vectors():
     names += ["d_l%d" % bit for bit in range(16)]
     names += ["wl%d" % row for row in range(ROWS)]
     names += ["wl%d_%d" % (row, COLUMNS - 1) for row in range(ROWS)]
+    names += ["wl%d_%d" % (READ_WORD, column) for column in range(COLUMNS - 1)]
     return names
 
 
 def deck(entry, fast, controller=CONTROLLER, cell_map=None):
     controller = Path(controller).resolve()
     if cell_map is None:
-        cell_map = netlist.read_map(CELL_MAP)
+        cell_map = records.read_map(CELL_MAP)
     buses = " ".join(["a%d" % bit for bit in range(4)] + ["d%d" % bit for bit in range(16)])
     latched = " ".join(["a_l%d" % bit for bit in range(4)] + ["d_l%d" % bit for bit in range(16)])
     lines = [
@@ -150,6 +152,7 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
         spice.header(entry),
         ".include %s" % controller,
         ".include %s" % DECODER,
+        ".include %s" % CLAMP,
         "",
         "vdd   vdd       0 {vdd}",
         "vdrv  vdd_bench 0 {vdd}",
@@ -171,8 +174,10 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
             ]
             previous = node
 
+    lines.append(netlist.clamp("wl_en", netlist.far_ends().split(), "vdd", "0"))
+
     # Column loads
-    for signal in ("pch_n", "wde", "sae"):
+    for signal in ("wl_en", "pch_n", "wde", "sae"):
         lines.append("c%s %s 0 %gf" % (signal, signal, CONTROL_WIRE_FF))
     lines += column_loads()
 
@@ -207,7 +212,8 @@ def device_count(controller=CONTROLLER):
     match = re.search(r"^\* *\d+ cells, (\d+) transistors", text, re.M)
     if not match:
         raise ValueError("%s states no transistor count" % controller)
-    decoder = sum(1 for line in DECODER.read_text().splitlines() if line.startswith("X"))
+    decoder = sum(1 for path in (DECODER, CLAMP) for line in path.read_text().splitlines()
+                  if line.startswith("X"))
     loads = ROWS * COLUMNS + len(column_loads())
     drivers = 6 * len(INPUTS)
     return int(match.group(1)) + decoder + loads + drivers, ROWS * COLUMNS
@@ -330,8 +336,13 @@ def measure(record, fast, vdd, lead_ns):
     figures["clk_to_sae_ns"] = (sae - begin) / ns
     check("wordline_to_sae_ns", (sae - wordline) / ns, low_limit=lead_ns)
     figures["sae_to_close_ns"] = (close - sae) / ns
-    far_close = settled_below(time, record["wl%d_%d" % (READ_WORD, COLUMNS - 1)], low, sae, end)
-    check("sae_to_far_low_ns", (far_close - sae) / ns, high_limit=FAR_CLOSE_NS)
+    # The clamp closes the far end with the driver, so the last point of the
+    # line to fall lies between them.
+    closes = [settled_below(time, record["wl%d_%d" % (READ_WORD, column)], low, sae, end)
+              for column in range(COLUMNS)]
+    last = max(range(COLUMNS), key=lambda column: closes[column])
+    check("sae_to_far_low_ns", (closes[last] - sae) / ns, high_limit=FAR_CLOSE_NS)
+    figures["last_low_column"] = float(last)
     figures["sae_width_ns"] = (crossing("sae", False, sae, end) - sae) / ns
 
     # Precharge off before any wordline

@@ -28,7 +28,8 @@ BENCHES = ("snm", "write", "blocks", "control", "sense")
 # Cells of the sense bench's netlist, as signoff would list them
 SENSE_CELLS = ["cells/halfcell_c0.sp", "cells/halfcell_c1.sp", "cells/halfcell_c2.sp",
                "cells/halfcell_c3.sp", "cells/precharge.sp", "cells/write_driver.sp",
-               "cells/sense_amp.sp", "cells/row_decoder.sp", "build/synth/controller.sp"]
+               "cells/sense_amp.sp", "cells/row_decoder.sp", "cells/wordline_clamp.sp",
+               "build/synth/controller.sp"]
 SEED = 1
 
 

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from bazlow import macro_deck, netlist, pattern, spice
+from bazlow import macro_deck, netlist, pattern, records, spice
 from bazlow.netlist import COLUMNS, CONFIGS, wordlines
 
 # Leakage settles within tens of ns at 125 C once the latches start from their
@@ -87,9 +87,9 @@ def deck():
             " ".join("a_l%d" % bit for bit in range(4)), data),
         "xdecoder %s wl_en %s vperi 0 row_decoder" % (
             " ".join("a_l%d" % bit for bit in range(4)), wordlines("wl")),
-        "xhybrid %s pch_n wde sae %s %s vcell vpre vperi 0 array" % (
+        "xhybrid %s wl_en pch_n wde sae %s %s vcell vpre vperi 0 array" % (
             wordlines("wl"), data, " ".join("q%d" % bit for bit in range(16))),
-        "xlvt %s pch_n wde sae %s %s vcell_lvt vpre_lvt vperi_lvt 0 array_lvt" % (
+        "xlvt %s wl_en pch_n wde sae %s %s vcell_lvt vpre_lvt vperi_lvt 0 array_lvt" % (
             wordlines("wl"), data, " ".join("q_lvt%d" % bit for bit in range(16))),
         "",
         "* static inputs through kit buffers",
@@ -101,7 +101,7 @@ def deck():
                      % (name, name, name, macro_deck.DRIVER))
     lines += [""] + single_cells() + [""]
     lines += ["* every cell holds the checkerboard"]
-    drawn = macro_deck.drawn_columns()
+    drawn = records.drawn_columns()
     lines += array_holds("xhybrid", drawn) + array_holds("xlvt")
     lines += ["* output latches hold 0"]
     for column in range(COLUMNS):

@@ -20,13 +20,14 @@ KIT_VERILOG = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.
                / "sky130_fd_sc_hd" / "verilog")
 
 MODULE     = "controller"
-DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd1_1"
+DELAY_CELLS = ("sky130_fd_sc_hd__dlygate4sd1_1", "sky130_fd_sc_hd__clkdlybuf4s50_1")
 
-# The kit's delay cell models have zero delay. Each stage is given the
-# Liberty tt delay at a light load, rounded, for both edges.
+# The kit's delay cell models have zero delay. Each stage, fine or coarse, is
+# given the Liberty tt delay of the fine cell at a light load, rounded, for
+# both edges, because the bench checks the order of events, not their times.
 STAGE_NS = 0.2
 
-SDF     = "stage_delay.sdf"
+SDF     = "stage_delay_%s.sdf"     # one a delay cell, named by its short name
 INCLUDE = "stage_delays.svh"
 TIMEOUT = 300    # s, for each compile and run
 
@@ -61,10 +62,15 @@ def instances(text):
 
 
 def delay_stages(found):
-    names = [name for cell, name in found if cell == DELAY_CELL]
-    if not names:
-        raise BenchError("no %s instance in module %s" % (DELAY_CELL, MODULE))
-    return names
+    """(cell, instance) of every delay stage."""
+    stages = [(cell, name) for cell, name in found if cell in DELAY_CELLS]
+    if not stages:
+        raise BenchError("no %s instance in module %s" % (" or ".join(DELAY_CELLS), MODULE))
+    return stages
+
+
+def sdf_name(cell):
+    return SDF % cell.rsplit("__", 1)[-1]
 
 
 def spice_cells(text):
@@ -100,24 +106,26 @@ def same_cells(found, spice):
         raise BenchError("the Verilog and SPICE controllers differ in %s" % ", ".join(extra))
 
 
-def sdf_text(stage_ns):
+def sdf_text(cell, stage_ns):
+    """SDF of one delay cell. Icarus rejects a file whose cell types differ
+    from the annotated scope's, so each cell has its own file."""
     return ("(DELAYFILE\n"
             " (SDFVERSION \"3.0\")\n"
             " (TIMESCALE 1ns)\n"
             " (CELL (CELLTYPE \"%s\") (INSTANCE)\n"
             "  (DELAY (ABSOLUTE (IOPATH A X (%g) (%g)))))\n"
-            ")\n" % (DELAY_CELL, stage_ns, stage_ns))
+            ")\n" % (cell, stage_ns, stage_ns))
 
 
-def annotate_text(names):
+def annotate_text(stages):
     """Macro that annotates every stage below a scope."""
     # The Icarus SDF reader splits an escaped instance name at its dots, so
     # each stage is annotated as a scope of its own. An escaped name ends at
     # a space.
     lines = ["`define CONTROLLER_DELAYS(scope)"]
-    for name in names:
+    for cell, name in stages:
         name = name + " " if name.startswith("\\") else name
-        lines.append("    $sdf_annotate(\"%s\", scope.%s);" % (SDF, name))
+        lines.append("    $sdf_annotate(\"%s\", scope.%s);" % (sdf_name(cell), name))
     return " \\\n".join(lines) + "\n"
 
 
@@ -188,7 +196,8 @@ def run(netlist, spice, folder):
     found = instances(netlist.read_text())
     same_cells(found, spice_cells(spice.read_text()))
     stages = delay_stages(found)
-    (folder / SDF).write_text(sdf_text(STAGE_NS))
+    for cell in sorted({cell for cell, _ in stages}):
+        (folder / sdf_name(cell)).write_text(sdf_text(cell, STAGE_NS))
     (folder / INCLUDE).write_text(annotate_text(stages))
 
     figures = {}

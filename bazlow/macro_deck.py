@@ -5,14 +5,14 @@
 import sys
 from pathlib import Path
 
-from bazlow import assign, netlist, pattern, spice, timing
+from bazlow import netlist, pattern, records, spice, timing
 from bazlow.netlist import COLUMNS
 
 GENERATED = spice.ROOT / "generated"
 
 LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
           "halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
-          "precharge", "write_driver", "sense_amp", "row_decoder"]
+          "precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp"]
 
 # Complement node of the sense amplifier's output latch
 LATCH_COMPLEMENT = "qb"
@@ -99,14 +99,6 @@ def _source(name, points):
 # Deck
 # ------------------------------------------------------------------------------
 
-def drawn_columns(generated=GENERATED):
-    """Array columns that are instances of the drawn column."""
-    cell_map = netlist.read_map(generated / "cell_map.txt")
-    drawn = assign.drawn_column(assign.read_records(generated / "slowest.txt"))
-    names = netlist.column_names("column_", cell_map, drawn)
-    return {index for index, name in enumerate(names) if name == netlist.DRAWN}
-
-
 def deck():
     cycles = pattern.sequence()
     count = len(cycles)
@@ -170,7 +162,7 @@ def deck():
               "* Initial state", "* --------------------------------------------------------------------",
               "* Cells hold the inverse checkerboard, so that the first pass flips each",
               "* of them, and the output latches hold the inverse of the first read."]
-    drawn = drawn_columns()
+    drawn = records.drawn_columns()
     inverse = lambda row: pattern.checker(row) ^ pattern.MASK
     for row, column, net, node, level in netlist.stored("xmacro.xarray", inverse, drawn):
         lines.append(".ic v(%s)=%s" % (node, "{vdd}" if level else "0"))

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from bazlow import characterize, model, netlist, sense, spice, waves
+from bazlow import characterize, model, records, sense, spice, waves
 from bazlow.netlist import CONFIGS
 
 GENERATED = spice.ROOT / "generated"
@@ -63,7 +63,7 @@ def run(generated, env):
     folder = Path(env["dir"])
     plan = sense.target(Path(generated) / "slowest.txt", Path(generated) / "cell_map.txt",
                         sense.mode_of(env["fast"]), env["corner"])
-    cell_map = netlist.read_map(Path(generated) / "cell_map.txt")
+    cell_map = records.read_map(Path(generated) / records.CELL_MAP)
     setting = characterize.Setting(
         header=Path(env["header"]), cells=Path(env["netlist"]), folder=folder / "blocks",
         process=env["process"], vdd=env["vdd"], temp=env["temp"], fast=env["fast"])

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from bazlow import assign, characterize, model, netlist, spice
+from bazlow import characterize, model, records, spice
 from bazlow.netlist import COLUMNS, CONFIGS
 
 GENERATED = spice.ROOT / "generated"
@@ -16,7 +16,7 @@ CONTROLLER = spice.ROOT / "build" / "synth" / "controller.sp"
 EXTRACTED = spice.ROOT / "build" / "extracted" / "slow_column.spice"
 LEAVES = (["halfcell_%s" % config for config in CONFIGS]
           + ["bitcell_%s" % config for config in CONFIGS]
-          + ["precharge", "write_driver", "sense_amp", "row_decoder"])
+          + ["precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp"])
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = {"fast": 1, "low": 0}
@@ -72,9 +72,8 @@ def uniform_delays(parameters):
 
 def evaluate(job):
     corner, mode, temp, folder, temps = job
-    cell_map = netlist.read_map(GENERATED / "cell_map.txt")
-    records = assign.read_records(GENERATED / "slowest.txt")
-    record = records[(mode, corner)]
+    cell_map = records.read_map(GENERATED / records.CELL_MAP)
+    record = records.read_records(GENERATED / records.SLOWEST)[(mode, corner)]
     chosen = setting(corner, mode, temp, folder)
     parameters, strobes = characterize.parameters(chosen, record.row, cell_map[record.row],
                                                   temps=temps, snm_configs=CONFIGS,

@@ -12,14 +12,14 @@ CONFIGS = ("c0", "c1", "c2", "c3")
 # Wire estimates
 # ------------------------------------------------------------------------------
 
-# Wordline, one column pitch a segment. The poly line of each row is strapped
-# by a metal 3 line with a contact in every cell, so a segment is the strap's
-# resistance. The wire capacitance is that of one wordline in the extraction
-# of the drawn column, which carries its own.
-COLUMN_PITCH_UM    = 5.0
-STRAP_MODEL        = "sky130_fd_pr__res_generic_m3"
-STRAP_WIDTH_UM     = 0.4
-SEGMENT_WIRE_FF    = 1.6
+# Poly wordline, one column pitch a segment, as drawn in the bit cell: a line
+# along the row, widened around its contact pad. The layout draws these
+# shapes, and a segment resistor takes its squares from them.
+COLUMN_PITCH_UM    = 5.00
+WORDLINE_Y_UM      = (0.210, 0.360)
+WORDLINE_PAD_UM    = (1.360, 0.150, 1.690, 0.420)
+WORDLINE_MODEL     = "sky130_fd_pr__res_generic_po"
+SEGMENT_WIRE_FF    = 0.87
 
 # Metal bitline, 9.3 fF in all in the extraction of the drawn column
 BITLINE_CELL_FF    = 0.4
@@ -32,37 +32,6 @@ CONTROL_COLUMN_FF  = 0.5
 # ------------------------------------------------------------------------------
 # Cell map
 # ------------------------------------------------------------------------------
-
-def read_map(path):
-    """Return map[row][column] as configuration names, failing on any fault."""
-    text = Path(path).read_text()
-    rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != COLUMNS + 1 or not fields[0].isdigit():
-            raise ValueError("%s:%d: expected a row number and %d configurations"
-                             % (path, number, COLUMNS))
-        row = int(fields[0])
-        if row != len(rows) or row >= ROWS:
-            raise ValueError("%s:%d: row %d out of order or out of range" % (path, number, row))
-        if any(name not in CONFIGS for name in fields[1:]):
-            raise ValueError("%s:%d: unknown configuration" % (path, number))
-        rows[row] = fields[1:]
-    if sorted(rows) != list(range(ROWS)):
-        raise ValueError("%s: expected rows 0 to %d" % (path, ROWS - 1))
-    return [rows[row] for row in range(ROWS)]
-
-
-def format_map(cell_map, banner):
-    lines = list(banner)
-    lines.append("# row " + " ".join("%3d" % column for column in range(COLUMNS)))
-    for row, names in enumerate(cell_map):
-        lines.append("%5d " % row + " ".join("%3s" % name for name in names))
-    return "\n".join(lines) + "\n"
-
 
 def uniform_map(config):
     return [[config] * COLUMNS for _ in range(ROWS)]
@@ -135,21 +104,39 @@ def column(name, configs, wire=True):
 # Array
 # ------------------------------------------------------------------------------
 
+def wordline_squares():
+    """Squares of one column pitch of drawn wordline poly.
+
+    The line runs the whole pitch at its own width, and the pad widens it
+    over the pad's length.
+    """
+    width = WORDLINE_Y_UM[1] - WORDLINE_Y_UM[0]
+    pad_length = WORDLINE_PAD_UM[2] - WORDLINE_PAD_UM[0]
+    pad_width = WORDLINE_PAD_UM[3] - WORDLINE_PAD_UM[1]
+    return (COLUMN_PITCH_UM - pad_length) / width + pad_length / pad_width
+
+
 def segment(name, start, end, ground, wire=True):
-    """One column pitch of strapped wordline: strap resistor and wire capacitance."""
-    lines = ["r%s %s %s %s w=%g l=%g" % (name, start, end, STRAP_MODEL, STRAP_WIDTH_UM,
-                                          COLUMN_PITCH_UM)]
+    """One column pitch of poly wordline: its resistor and wire capacitance.
+
+    The resistor is drawn at the line's width, with the length that gives
+    the pitch's squares, so that the kit's sheet resistance and width bias
+    apply at every corner.
+    """
+    width = WORDLINE_Y_UM[1] - WORDLINE_Y_UM[0]
+    lines = ["xr%s %s %s %s w=%g l=%.4g" % (name, start, end, WORDLINE_MODEL, width,
+                                             width * wordline_squares())]
     if wire:
         lines.append("c%s %s %s %gf" % (name, end, ground, SEGMENT_WIRE_FF))
     return lines
 
 
 def array(name, column_names):
-    """Sixteen columns joined by poly wordline segments and control wires."""
+    """Sixteen columns joined by poly wordline segments, with far-end clamps and control wires."""
     data = " ".join("D%d" % column for column in range(COLUMNS))
     outputs = " ".join("Q%d" % column for column in range(COLUMNS))
     lines = [
-        ".subckt %s %s PCH_N WDE SAE %s %s VCELL VPRE VDD VSS"
+        ".subckt %s %s WL_EN PCH_N WDE SAE %s %s VCELL VPRE VDD VSS"
         % (name, wordlines(), data, outputs),
     ]
     for row in range(ROWS):
@@ -160,8 +147,10 @@ def array(name, column_names):
             lines += segment("wl%d_%d" % (row, index), previous, node, "VSS",
                              wire=column_names[index] != DRAWN)
             previous = node
+    lines.append("* far-end clamps")
+    lines.append(clamp("WL_EN", far_ends().split(), "VDD", "VSS"))
     lines.append("* control wire estimates")
-    for signal in ("PCH_N", "WDE", "SAE"):
+    for signal in ("WL_EN", "PCH_N", "WDE", "SAE"):
         lines.append("c%s %s VSS %gf" % (signal.lower(), signal, COLUMNS * CONTROL_COLUMN_FF))
     lines.append("* columns")
     for index, column_name in enumerate(column_names):
@@ -170,6 +159,18 @@ def array(name, column_names):
                      % (index, word, index, index, column_name))
     lines.append(".ends %s" % name)
     return "\n".join(lines) + "\n"
+
+
+def clamp(enable, lines, supply, ground, name="xclamp"):
+    """Instance of the far-end clamps on the given wordline nodes, row 0 first."""
+    if len(lines) != ROWS:
+        raise ValueError("%d wordline nodes for %d clamps" % (len(lines), ROWS))
+    return "%s %s %s %s %s wordline_clamp" % (name, enable, " ".join(lines), supply, ground)
+
+
+def far_ends(prefix="wl"):
+    """Wordline nodes past the last column, where the clamps sit."""
+    return " ".join("%s%d_%d" % (prefix, row, COLUMNS - 1) for row in range(ROWS))
 
 
 def column_names(prefix, cell_map=None, drawn=None):

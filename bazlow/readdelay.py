@@ -11,13 +11,13 @@ from bazlow.netlist import COLUMNS, ROWS
 
 LEAVES = ["halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
           "bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
-          "precharge", "write_driver", "sense_amp", "row_decoder"]
+          "precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp"]
 
 # Read cycle of the delay deck, in ns: precharge, then the wordline for a
 # window long enough for the slowest configuration to pass the threshold.
 CYCLE = {
-    "fast": {"precharge": 1.2, "window": 0.8},
-    "low":  {"precharge": 2.0, "window": 1.6},
+    "fast": {"precharge": 1.2, "window": 2.4},
+    "low":  {"precharge": 2.0, "window": 4.8},
 }
 GAP_NS = 0.2
 START_NS = 1.0
@@ -103,7 +103,7 @@ def deck(cell_map, mode, entry, kit_cells, rows, mismatch=False):
         netlist.array("array", netlist.column_names("column_")),
         "vdd vdd 0 {vdd}",
         "xdecoder a_l0 a_l1 a_l2 a_l3 wl_en %s vdd 0 row_decoder" % netlist.wordlines("wl"),
-        "xarray %s pch_n 0 0 %s %s vdd vdd vdd 0 array" % (
+        "xarray %s wl_en pch_n 0 0 %s %s vdd vdd vdd 0 array" % (
             netlist.wordlines("wl"),
             " ".join(["0"] * COLUMNS),
             " ".join("q%d" % column for column in range(COLUMNS))),

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from bazlow import assign, netlist, offset, pattern, spice, timing, waves
+from bazlow import assign, netlist, offset, pattern, records, spice, timing, waves
 from bazlow.netlist import COLUMNS, CONFIGS, ROWS
 
 GENERATED = spice.ROOT / "generated"
@@ -80,18 +80,18 @@ def mode_of(fast):
     return "fast" if int(fast) else "low"
 
 
-def choose(records, cell_map, mode, corner):
+def choose(slowest_cells, cell_map, mode, corner):
     """The recorded slowest cell of this mode and corner, with its neighbours."""
-    if (mode, corner) not in records:
+    if (mode, corner) not in slowest_cells:
         raise BenchError("no slowest-cell record for %s mode at %s" % (mode, corner))
-    record = records[(mode, corner)]
+    record = slowest_cells[(mode, corner)]
     row, column = record.row, record.column
     if not (0 <= row < ROWS and 0 <= column < COLUMNS):
         raise BenchError("record %s %s points outside the array: row %d, column %d"
                          % (mode, corner, row, column))
     configs = tuple(cell_map[index][column] for index in range(ROWS))
-    drawn = ("all", "ss") in records and configs == tuple(
-        netlist.column_configs(cell_map, assign.drawn_column(records)))
+    drawn = ("all", records.SLOW) in slowest_cells and configs == tuple(
+        netlist.column_configs(cell_map, records.drawn_column(slowest_cells)))
     return Plan(
         mode=mode,
         corner=corner,
@@ -106,9 +106,9 @@ def choose(records, cell_map, mode, corner):
 
 def target(slowest, cell_map, mode, corner):
     """Plan from the assignment's record and map, which must agree on the cell."""
-    records = assign.read_records(slowest)
-    plan = choose(records, netlist.read_map(cell_map), mode, corner)
-    stated = records[(mode, corner)].config
+    slowest_cells = records.read_records(slowest)
+    plan = choose(slowest_cells, records.read_map(cell_map), mode, corner)
+    stated = slowest_cells[(mode, corner)].config
     if stated != plan.column_configs[plan.row]:
         raise BenchError("%s gives %s for row %d column %d, the cell map %s"
                          % (slowest, stated, plan.row, plan.column,
@@ -355,6 +355,11 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
             "cbl%d  bl%d  0 %gf" % (index, index, bitline),
             "cblb%d blb%d 0 %gf" % (index, index, bitline),
         ]
+
+    # Far-end clamp of the selected row; the others hold low lines
+    lines.append(netlist.clamp("wl_en", ["ws%d" % (COLUMNS - 1) if index == row else "wl%d" % index
+                                         for index in range(ROWS)], "vdd", "0"))
+    lines.append("cwl_en wl_en 0 %gf" % (COLUMNS * netlist.CONTROL_COLUMN_FF))
 
     # Other wordlines stay low, so only their wire is kept
     lines += ["", "* wire of the unselected wordlines"]

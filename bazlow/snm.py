@@ -12,7 +12,8 @@ from collections import namedtuple
 from pathlib import Path
 
 from bazlow import spice
-from bazlow.netlist import CONFIGS, read_map as read_cell_map
+from bazlow.netlist import CONFIGS
+from bazlow.records import read_map as read_cell_map
 
 CELLS = spice.ROOT / "cells"
 CELL_MAP = spice.ROOT / "generated" / "cell_map.txt"

@@ -12,7 +12,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bazlow import assign, netlist  # noqa: E402
+from bazlow import netlist, records  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Layers and primitives
@@ -89,7 +89,7 @@ def bit_cells(layout):
     # are shared on the bottom edge, supply contacts on the top edge. The shared
     # shapes reach past the edge, where they coincide with the neighbour's own.
 
-    WIDTH        = 5.00
+    WIDTH        = netlist.COLUMN_PITCH_UM
     HEIGHT       = 1.485
     BL_X         = 1.00
     BLB_X        = 4.00
@@ -110,7 +110,7 @@ def bit_cells(layout):
     # (0.21 to the edge, 0.415 along the diffusion). The right pull-down is
     # raised so that its end cap clears the left one of the next column
     # diagonally, which lets both pull-downs sit 0.20 from the cell sides.
-    WORDLINE     = (0.210, 0.360)
+    WORDLINE     = netlist.WORDLINE_Y_UM
     PULLDOWN_L   = (0.775, 0.925)
     PULLDOWN_R   = (1.105, 1.255)
     PULLUP_L     = (0.775, 1.125)
@@ -126,7 +126,7 @@ def bit_cells(layout):
 
     # Poly contacts (centres) and their pads
     WL_CONTACT   = (1.525, 0.285)
-    WL_PAD       = (1.360, 0.150, 1.690, 0.420)
+    WL_PAD       = netlist.WORDLINE_PAD_UM
     GATE_L       = (1.525, 1.105)
     GATE_L_PAD   = (1.360, PULLDOWN_L[0], PULLUP_L_X[0] - END_CAP, 1.240)
     GATE_R       = (3.475, 0.705)
@@ -1015,16 +1015,6 @@ def sense_amp_cell(layout):
 ROWS       = netlist.ROWS
 SPACER     = 1.00
 
-# Wordline strap on metal 3, one a row, reached from the cell's metal 1 pad
-# through a metal 2 jog that keeps straps of rows that share a bitline edge
-# 0.3 um apart
-STRAP      = (0.40, 0.80)      # y in the cell, even rows
-JOG_X      = (1.365, 1.685)
-JOG_Y      = (0.125, 0.785)
-VIA_Y      = 0.285
-VIA2_Y     = 0.60
-PAD        = (1.365, 0.14, 1.70, 0.47)   # the cell's pad grown for the via's enclosure
-
 # Supply straps on metal 3 through the periphery
 VDD_X      = 2.50
 STRAP_HALF = 0.20
@@ -1097,18 +1087,13 @@ def draw_column(layout, configs):
     for x in (bit.BL_X, bit.WIDTH - bit.BL_X):
         box(top, "met1", x - 0.10, floor.pch_top, x + 0.10, floor.array_base)
 
-    # rows, mirrored in pairs, each with its wordline strap
+    # rows, mirrored in pairs; the poly wordline of each runs the cell pitch
     for row, config in enumerate(configs):
         cell = cells["bitcell_" + config]
         if row % 2:
             place(top, cell, 0, floor.array_base + (row + 1) * bit.HEIGHT, mirror_x=True)
         else:
             place(top, cell, 0, floor.array_base + row * bit.HEIGHT)
-        box(top, "met1", PAD[0], row_y(row, PAD[1]), PAD[2], row_y(row, PAD[3]))
-        via(top, bit.WL_CONTACT[0], row_y(row, VIA_Y))
-        box(top, "met2", JOG_X[0], row_y(row, JOG_Y[0]), JOG_X[1], row_y(row, JOG_Y[1]))
-        via2(top, bit.WL_CONTACT[0], row_y(row, VIA2_Y))
-        box(top, "met3", 0, row_y(row, STRAP[0]), bit.WIDTH, row_y(row, STRAP[1]))
 
     # VSS: array tracks down into the spacer, then metal 3 to the sense amplifier
     for x in bit.VSS_X:
@@ -1131,8 +1116,9 @@ def draw_column(layout, configs):
         label(top, layer_name, name, (x1 + x2) / 2, (y1 + y2) / 2, (x1, y1, x2, y2))
 
     for row in range(len(configs)):
-        y1, y2 = sorted((row_y(row, STRAP[0]), row_y(row, STRAP[1])))
-        port("WL%d" % row, "met3", 0, y1, 0.40, y2)
+        x1, y1, x2, y2 = bit.WL_METAL
+        y1, y2 = sorted((row_y(row, y1), row_y(row, y2)))
+        port("WL%d" % row, "met1", x1, y1, x2, y2)
     port("PCH_N", "met2", 0, floor.wd_top + 0.12, 0.40, floor.wd_top + 0.38)
     port("VPRE", "met2", 0, floor.wd_top + 1.90, 0.40, floor.wd_top + 2.16)
     port("WDE", "met2", 0, floor.sa_top + 0.07, 0.40, floor.sa_top + 0.36)
@@ -1149,12 +1135,6 @@ def draw_column(layout, configs):
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-
-def drawn_column_configs(generated):
-    cell_map = netlist.read_map(generated / "cell_map.txt")
-    drawn = assign.drawn_column(assign.read_records(generated / "slowest.txt"))
-    return netlist.column_configs(cell_map, drawn)
-
 
 def only(cell):
     """Save options that write one cell and its children."""
@@ -1178,7 +1158,7 @@ def main(argv=None):
         layout.write(str(out / (name + ".gds")), only(cells[name]))
 
     layout = new_layout()
-    top = draw_column(layout, drawn_column_configs(Path(args.generated)))
+    top = draw_column(layout, records.drawn_configs(Path(args.generated)))
     layout.write(str(out / (netlist.DRAWN + ".gds")), only(top))
     return 0
 

@@ -2,15 +2,17 @@
 // controller.sv          access timing, input latches and sense delay
 // ------------------------------------------------------------------------------
 
-// A read opens its wordline for one stage of the delay chain in fast mode and
-// two in low mode, several times the read delay of the slowest cell at every
-// corner, and stops it one stage before the sense tap, so that the far end of
-// the line is low as sae rises and the sense amplifier's kick and the next
-// precharge meet a closed cell. The short pulse keeps the read bitline from
-// a full swing, which the precharge would otherwise restore every read.
+// A read opens its wordline from CLK rising to the stop tap, which comes
+// once the slowest assigned cell has passed its 6-sigma split at every corner,
+// and fires SAE LEAD stages later, once the wordline has closed from both ends,
+// so that the bitlines float while the sense amplifier kicks them. The short
+// pulse keeps the read bitline from a full swing, which the precharge would
+// otherwise restore every read.
 module controller #(
-    parameter int FAST_STAGES = 2,
-    parameter int LOW_STAGES  = 3
+    parameter int         FAST_STOP = 3,
+    parameter int         LOW_STOP  = 4,
+    parameter int         LEAD      = 1,
+    parameter logic [7:0] COARSE    = 8'b0000_0101
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -27,13 +29,12 @@ module controller #(
     output logic        SAE
 );
 
-    if (FAST_STAGES < 1 || LOW_STAGES < 1)
-        $error("controller: each tap needs at least one stage");
+    if (FAST_STOP < 1 || LOW_STOP < 1 || LEAD < 1 || FAST_STOP > 8 || LOW_STOP > 8)
+        $error("controller: each tap needs one to eight stages");
 
-    // Both stop taps share one chain, which ends one stage before the later
-    // sense tap. The last stage follows the mux, so it serves both modes.
-    localparam int STAGES = FAST_STAGES > LOW_STAGES ? FAST_STAGES : LOW_STAGES;
-    logic [STAGES-1:0]   chain;
+    localparam int STAGES = FAST_STOP > LOW_STOP ? FAST_STOP : LOW_STOP;
+    logic [STAGES:0]     chain;
+    logic [LEAD:0]       lead;
     logic                stop;
     logic                tap;
     logic                gate_n;
@@ -43,16 +44,29 @@ module controller #(
     logic                pch, wde_n, sae_n;
 
     // ------------------------------------------------------------------------
-    // Sense delay chain, stop and sense taps
+    // Stop chain, stop tap and sense lead
     // ------------------------------------------------------------------------
+    // Stages marked in COARSE are clkdlybuf4s50 cells, about 2.5 dlygate4sd1
+    // stages each, which keeps the chain short in cells and power.
     assign chain[0] = CLK;
-    for (genvar i = 0; i < STAGES - 1; i++) begin : delay
-        sky130_fd_sc_hd__dlygate4sd1_1 stage (.A(chain[i]), .X(chain[i+1]));
+    for (genvar i = 0; i < STAGES; i++) begin : delay
+        if (COARSE[i]) begin : coarse
+            sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(chain[i]), .X(chain[i+1]));
+        end else begin : fine
+            sky130_fd_sc_hd__dlygate4sd1_1 stage (.A(chain[i]), .X(chain[i+1]));
+        end
     end
     sky130_fd_sc_hd__mux2_1 stop_mux (
-        .A0(chain[LOW_STAGES-1]), .A1(chain[FAST_STAGES-1]), .S(FAST), .X(stop)
+        .A0(chain[LOW_STOP]), .A1(chain[FAST_STOP]), .S(FAST), .X(stop)
     );
-    sky130_fd_sc_hd__dlygate4sd1_1 sense_stage (.A(stop), .X(tap));
+
+    // The lead follows the mux, so it serves both modes. One coarse stage
+    // covers the close of the wordline from both ends at ff, hot.
+    assign lead[0] = stop;
+    for (genvar i = 0; i < LEAD; i++) begin : sense
+        sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(lead[i]), .X(lead[i+1]));
+    end
+    assign tap = lead[LEAD];
 
     // ------------------------------------------------------------------------
     // Input latches
@@ -96,8 +110,8 @@ module controller #(
     sky130_fd_sc_hd__nand2_4 pch_gate  (.A(CLK), .B(enable), .Y(pch));
     sky130_fd_sc_hd__inv_8   pch_drive (.A(pch), .Y(PCH_N));
 
-    // A read closes the wordline one stage before the tap fires the sense
-    // amplifier.
+    // A read closes the wordline at the stop tap, LEAD stages before the
+    // sense amplifier fires.
     sky130_fd_sc_hd__nand2_1 wl_stop  (.A(stop), .B(read), .Y(hold_n));
     sky130_fd_sc_hd__and3_4  wl_drive (.A(hold_n), .B(enable), .C(CLK), .X(WL_EN));
 

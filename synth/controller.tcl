@@ -11,7 +11,7 @@ set out     $root/build/synth
 # Tap sweeps synthesize into their own folder with overridden stage counts,
 # leaving the shared netlist alone.
 set params {}
-foreach name {FAST_STAGES LOW_STAGES} {
+foreach name {FAST_STOP LOW_STOP LEAD COARSE} {
     if {[info exists ::env($name)]} {
         lappend params -G $name=$::env($name)
     }

@@ -83,7 +83,7 @@ class Netlists(unittest.TestCase):
         text = netlist.array("array", names)
         self.assertIsNone(re.search(r"^cwl0_11 ", text, re.M))
         self.assertIsNotNone(re.search(r"^cwl0_12 ", text, re.M))
-        self.assertIsNotNone(re.search(r"^rwl0_11 ", text, re.M))
+        self.assertIsNotNone(re.search(r"^xrwl0_11 ", text, re.M))
 
     def test_inner_names(self):
         self.assertEqual(netlist.inner("x1", "xcell3", "q", False), "x1.xcell3.q")

@@ -22,12 +22,15 @@ class Netlist(unittest.TestCase):
         self.assertEqual(found, [("sky130_fd_sc_hd__dlygate4sd1_1", "\\delay[0].stage"),
                                  ("sky130_fd_sc_hd__mux2_1", "stop_mux"),
                                  ("sky130_fd_sc_hd__dlygate4sd1_1", "sense_stage")])
-        self.assertEqual(logic.delay_stages(found), ["\\delay[0].stage", "sense_stage"])
+        self.assertEqual(logic.delay_stages(found),
+                         [("sky130_fd_sc_hd__dlygate4sd1_1", "\\delay[0].stage"),
+                          ("sky130_fd_sc_hd__dlygate4sd1_1", "sense_stage")])
 
     def test_annotation_ends_escaped_names(self):
-        text = logic.annotate_text(["\\delay[0].stage", "sense_stage"])
-        self.assertIn("scope.\\delay[0].stage );", text)
-        self.assertIn("scope.sense_stage);", text)
+        text = logic.annotate_text([("sky130_fd_sc_hd__dlygate4sd1_1", "\\delay[0].stage"),
+                                    ("sky130_fd_sc_hd__clkdlybuf4s50_1", "sense_stage")])
+        self.assertIn('"stage_delay_dlygate4sd1_1.sdf", scope.\\delay[0].stage );', text)
+        self.assertIn('"stage_delay_clkdlybuf4s50_1.sdf", scope.sense_stage);', text)
         self.assertTrue(text.startswith("`define CONTROLLER_DELAYS(scope) \\\n"))
 
     def test_missing_module(self):

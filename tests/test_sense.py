@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from bazlow import netlist, pattern, sense, waves
+from bazlow.records import read_map
 from bazlow.netlist import COLUMNS, ROWS
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -223,7 +224,7 @@ def instance(text, name):
 class RecordedCell(unittest.TestCase):
 
     def setUp(self):
-        self.cell_map = netlist.read_map(CELL_MAP)
+        self.cell_map = read_map(CELL_MAP)
         self.records = records()
 
     def test_case_records_differ(self):
@@ -247,7 +248,7 @@ class RecordedCell(unittest.TestCase):
         self.assertEqual(sum(bit << index for index, bit in enumerate(levels[1:])), row)
 
         # Strapped wordline starts at that decoder output and feeds the row
-        self.assertEqual(instance(text, "rseg0")[:2], ["wl%d" % row, "ws0"])
+        self.assertEqual(instance(text, "xrseg0")[:2], ["wl%d" % row, "ws0"])
         for index in range(COLUMNS):
             if index == column:
                 self.assertIsNone(re.search(r"^xrow%d\s" % index, text, re.M))
@@ -349,19 +350,21 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
         with self.assertRaises(sense.BenchError):
             sense.count_devices(["xtop a b missing"], library)
 
-    # Controller, decoder, 31 cells, column periphery, one buf_2 and four
-    # buf_1, and the lumped gate loads; the strap segments are no kit devices
+    # Controller, decoder, far-end clamps, 31 cells, column periphery, one
+    # buf_2 and four buf_1, the lumped gate loads, and the sixteen poly
+    # wordline segments, which are kit resistors
     def test_read_path_deck(self):
         plan = sense.target(SLOWEST, CELL_MAP, "fast", "ss")
         library = {}
-        for part in self.library(652):
+        for part in self.library(604):
             library.update(sense.subcircuits(part))
         periphery = sense.count_devices(
-            ["x1 row_decoder", "x2 precharge", "x3 write_driver", "x4 sense_amp"], library)
+            ["x1 row_decoder", "x2 precharge", "x3 write_driver", "x4 sense_amp",
+             "x5 wordline_clamp"], library)
         lumped = sum(len(sense.gate_loads((sense.CELLS / (cell + ".sp")).read_text(), pin, 15, "g"))
                      for pin, cell in sense.CONTROLS)
-        expected = 652 + periphery + 31 * 6 + 6 + 4 * 4 + lumped
-        self.assertEqual(sense.build(plan, 1, "h", "c", "b", self.library(652))[1], expected)
+        expected = 604 + periphery + 31 * 6 + 6 + 4 * 4 + lumped + COLUMNS
+        self.assertEqual(sense.build(plan, 1, "h", "c", "b", self.library(604))[1], expected)
 
     def test_deck_over_budget_fails(self):
         plan = sense.target(SLOWEST, CELL_MAP, "low", "ss")
@@ -377,9 +380,9 @@ xr A B sky130_fd_pr__res_generic_po w=0.22 l=2.6
                          + "\n".join(device % index for index in range(count)) + "\n.ends\n")
         names = ["halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3", "bitcell_c0",
                  "bitcell_c1", "bitcell_c2", "bitcell_c3", "precharge", "write_driver",
-                 "sense_amp", "row_decoder"]
+                 "sense_amp", "row_decoder", "wordline_clamp"]
         parts += [(sense.CELLS / (name + ".sp")).read_text() for name in names]
-        cell_map = netlist.read_map(CELL_MAP)
+        cell_map = read_map(CELL_MAP)
         overall = [line.split() for line in SLOWEST.read_text().splitlines()
                    if line.startswith("all")][0]
         parts.append(netlist.column(netlist.DRAWN, netlist.column_configs(cell_map, int(overall[3])),

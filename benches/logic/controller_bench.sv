@@ -13,12 +13,13 @@ module controller_bench;
     // event follows from a CLK edge or a tap, and all of them fall on a 50 ps
     // grid. Checks sample at 12 ps past that grid, away from any race.
     parameter real STAGE_NS    = 0.2;
-    parameter int  FAST_STAGES = 2;
-    parameter int  LOW_STAGES  = 3;
+    parameter int  FAST_STOP   = 3;
+    parameter int  LOW_STOP    = 4;
+    parameter int  LEAD        = 1;
     parameter int  SEED        = 7;
 
-    localparam real PERIOD_NS = 4.0;
-    localparam real HIGH_NS   = 2.0;
+    localparam real PERIOD_NS = 6.0;
+    localparam real HIGH_NS   = 3.0;
     localparam real LEAD_NS   = 1.0;    // inputs move this long before CLK rises
     localparam real HOLD_NS   = 0.05;   // inputs move again after CLK rises
     localparam real SAMPLE_NS = 0.025;
@@ -54,7 +55,7 @@ module controller_bench;
     );
 
     controller_model #(
-        .FAST_STAGES(FAST_STAGES), .LOW_STAGES(LOW_STAGES), .STAGE_NS(STAGE_NS)
+        .FAST_STOP(FAST_STOP), .LOW_STOP(LOW_STOP), .LEAD(LEAD), .STAGE_NS(STAGE_NS)
     ) model (
         .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE), .FAST(FAST), .A(A), .D(D),
         .A_L(model_A_L), .D_L(model_D_L), .PCH_N(model_PCH_N), .WL_EN(model_WL_EN),
@@ -243,7 +244,7 @@ module controller_bench;
 
     function automatic real phase_at(int phase);
         real stop_ns;
-        stop_ns = ((FAST ? FAST_STAGES : LOW_STAGES) - 1) * STAGE_NS;
+        stop_ns = (FAST ? FAST_STOP : LOW_STOP) * STAGE_NS;
         case (phase)
             0: return 0.1;
             1: return stop_ns + 0.1;

@@ -5,9 +5,10 @@
 `timescale 1ns / 1ps
 
 module controller_model #(
-    parameter int  FAST_STAGES = 2,
-    parameter int  LOW_STAGES  = 3,
-    parameter real STAGE_NS    = 0.2
+    parameter int  FAST_STOP = 3,
+    parameter int  LOW_STOP  = 4,
+    parameter int  LEAD      = 1,
+    parameter real STAGE_NS  = 0.2
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -39,8 +40,8 @@ module controller_model #(
     real sense_ns, stop_ns;
 
     always @(CLK) begin
-        sense_ns = (FAST ? FAST_STAGES : LOW_STAGES) * STAGE_NS;
-        stop_ns  = sense_ns - STAGE_NS;
+        stop_ns  = (FAST ? FAST_STOP : LOW_STOP) * STAGE_NS;
+        sense_ns = stop_ns + LEAD * STAGE_NS;
         stop <= #(stop_ns) CLK;
         tap  <= #(sense_ns) CLK;
     end
