@@ -22,15 +22,27 @@ SPAN     = 0.064      # V, search range is -SPAN to +SPAN
 STEPS    = 10         # bisection steps over the whole range
 BITLINE  = 30e-15     # F, bitline estimate on each input
 SOURCE   = 1e6        # ohm, keeps the inputs floating through one decision
-SAE_AT   = 0.2e-9     # s, sense enable edge at the buffer input
-SAMPLE   = 2.9e-9     # s, Q read just before the end of each run
-STOP     = 3.0e-9
+SAE_AT   = 0.05e-9    # s, sense enable edge at the buffer input
+STOP     = 2.75e-9    # s, Q read here where a run has not settled
 MAX_STEP = 20e-12     # s, moved the sigma by 0.2 % from a 10 ps step
+HOLD_PS  = 1          # ps, output latch held through the operating point
+SETTLED  = 0.8        # of VDD, latch and output splits that end a run
+
+# A run ends once every instance has settled, and the latch is held by
+# sources in place of .ic. Against the full runs this moved 29 of the 1,280
+# thresholds of the sense bench's 20 runs by one grid step, and no sigma by
+# more than 0.010 mV.
+
+# At ss, 1.35 V some outputs are still near VDD/2 when Q is read, so the read
+# stays 2.7 ns after the sense enable edge. The edge alone 0.15 ns earlier
+# moved 24 of the 64 thresholds of sample 1 there by a grid step. A 40 ps
+# largest step moved the sigma of sample 1 at ss, fast mode, by 2.8 %.
 
 # With the output latch holding 1, each instance is searched only from 4 mV
 # below to 12 mV above its threshold with the latch holding 0, because the
-# shift between the two was 0.25 to 7.4 mV at ss and ff. The window spans 2**7
-# intervals of the full search, so its levels fall on the same grid.
+# shift between the two was 0.25 to 7.4 mV over the five corners, and within
+# 1 mV among the instances of one run. The window spans 2**7 intervals of the
+# full search, so its levels fall on the same grid.
 WINDOW   = (-0.004, 0.012)
 
 SEED_LINE   = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.M | re.I)
@@ -73,9 +85,61 @@ def search_windows(windows, span, count):
     return windows
 
 
+def settled(count, vdd):
+    """Source of node settled, the count of instances whose decision is complete.
+
+    An instance counts once its latch split times its output split exceeds
+    (SETTLED * VDD)**2, which also needs Q on the side that the latch gives.
+    """
+    # One source per instance and a sum of steps: a single expression over
+    # every instance made each iteration three times as long (ff, fast mode,
+    # sample 1).
+    lines = ["bsettle%d settle%d 0 v=(v(xsa%d.rn)-v(xsa%d.sn))*(v(q%d)-v(xsa%d.qb))"
+             % (i, i, i, i, i, i) for i in range(count)]
+    steps = ["u(v(settle%d)-%g)" % (i, (SETTLED * vdd) ** 2) for i in range(count)]
+    lines.append("bsettled settled 0 v=" + steps[0])
+    lines += ["+ +" + step for step in steps[1:]]
+    return lines
+
+
+def bisection(count, steps, vdd, prefix):
+    """Control lines of one bisection by alter, from the low and high vectors."""
+    lines = []
+    for k in range(steps):
+        for i in range(count):
+            lines += [
+                "let mid%d = (low%d + high%d)/2" % (i, i, i),
+                "let up%d = mid%d/2" % (i, i),
+                "let down%d = -mid%d/2" % (i, i),
+                "alter vp%d dc = $&up%d" % (i, i),
+                "alter vn%d dc = $&down%d" % (i, i),
+                'echo "%slevel_%d_%d = $&mid%d"' % (prefix, i, k, i),
+            ]
+
+        lines += [
+            "tran 10p %g 0 %g" % (STOP, MAX_STEP),
+            "let last = length(time) - 1",
+        ]
+        for i in range(count):
+            name = "%sq_%d_%d" % (prefix, i, k)
+            lines += [
+                "let %s = v(q%d)[last]" % (name, i),
+                'echo "%s = $&%s"' % (name, name),
+                "let bit%d = %s gt %g" % (i, name, vdd / 2),
+                "let high%d = bit%d*mid%d + (1 - bit%d)*high%d" % (i, i, i, i, i),
+                "let low%d = bit%d*low%d + (1 - bit%d)*mid%d" % (i, i, i, i, i),
+            ]
+    return lines
+
+
 def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=None,
-         cell=CELL, windows=None):
-    """Offset deck: a bisection per instance by alter, inside its own window."""
+         cell=CELL, windows=None, window=None):
+    """Offset deck: a bisection per instance by alter, inside its own window.
+
+    With a window, a second bisection follows with the output latch holding
+    the other state, in that window about the grid interval where each first
+    search ended. Its records carry the prefix "second_".
+    """
     if count < 2:
         raise ValueError("at least two instances are needed for a sigma")
     windows = search_windows(windows, span, count)
@@ -92,6 +156,7 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
         "vcm  cm   0 {vdd}",
         "vsae sae_in 0 pwl(0 0 %g 0 %g {vdd})" % (SAE_AT, SAE_AT + 50e-12),
         "xsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_8",
+        "vprior prior 0 dc %g" % (vdd * prior),
     ]
 
     # Instances
@@ -107,14 +172,27 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
             "cn%d blb%d 0 %g" % (i, i, BITLINE),
             "xsa%d sae bl%d blb%d q%d vdd 0 sense_amp" % (i, i, i, i),
             "xld%d q%d 0 0 vdrv vdrv ld%d sky130_fd_sc_hd__buf_1" % (i, i, i),
-            ".ic v(q%d)=%g v(xsa%d.qb)=%g" % (i, vdd * prior, i, vdd * (1 - prior)),
         ]
+
+    # Output latch state
+    # Q and QB are held to the level of node prior through the operating point
+    # and let go within HOLD_PS, so that altering vprior sets the state of
+    # every instance for the next run. An .ic cannot be altered between runs.
+    for i in range(count):
+        lines += [
+            "bhold_q%d q%d 0 i=(v(q%d)-v(prior))*max(0,1-time/%dp)" % (i, i, i, HOLD_PS),
+            "bhold_qb%d xsa%d.qb 0 i=(v(xsa%d.qb)-v(vdd)+v(prior))*max(0,1-time/%dp)"
+            % (i, i, i, HOLD_PS),
+        ]
+    lines += settled(count, vdd)
 
     # Search state
     # Every vector is created before the first run, so that it lives in the
-    # constant plot and keeps its value from one transient to the next.
+    # constant plot and keeps its value from one transient to the next. A run
+    # stops once every instance has settled, and Q is read at its last point.
     control = [".control", "set num_threads=1",
-               "save sae " + " ".join("q%d" % i for i in range(count))]
+               "save settled " + " ".join("q%d" % i for i in range(count)),
+               "stop when v(settled) > %g" % (count - 0.5)]
     for i, (low, high) in enumerate(windows):
         control.append("let low%d = %g" % (i, low))
         control.append("let high%d = %g" % (i, high))
@@ -122,28 +200,30 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
         control.append("let up%d = 0" % i)
         control.append("let down%d = 0" % i)
         control.append("let bit%d = 0" % i)
+        control.append("let edge%d = 0" % i)
 
     # Bisection
     # No end checks are run. An instance whose search ends against an edge of
     # its window is refused when the record is replayed.
-    for k in range(steps):
+    control += bisection(count, steps, vdd, "")
+
+    # Second bisection, other latch state
+    # The windows are those of shifted_windows, worked out in the deck.
+    if window is not None:
+        below, above = window
+        resolution = 2 * span / 2 ** steps
+        control.append("alter vprior dc = %g" % (vdd * (1 - prior)))
         for i in range(count):
             control += [
-                "let mid%d = (low%d + high%d)/2" % (i, i, i),
-                "let up%d = mid%d/2" % (i, i),
-                "let down%d = -mid%d/2" % (i, i),
-                "alter vp%d dc = $&up%d" % (i, i),
-                "alter vn%d dc = $&down%d" % (i, i),
-                'echo "level_%d_%d = $&mid%d"' % (i, k, i),
+                "let edge%d = %g + floor(((low%d + high%d)/2 + %g)/%g)*%g"
+                % (i, -span, i, i, span, resolution, resolution),
+                "let low%d = edge%d + %g" % (i, i, below),
+                "let low%d = low%d + (low%d lt %g)*(%g - low%d)" % (i, i, i, -span, -span, i),
+                "let low%d = low%d + (low%d gt %g)*(%g - low%d)"
+                % (i, i, i, span - (above - below), span - (above - below), i),
+                "let high%d = low%d + %g" % (i, i, above - below),
             ]
-        control.append("tran 10p %g 0 %g" % (STOP, MAX_STEP))
-        for i in range(count):
-            control += [
-                "meas tran q_%d_%d find v(q%d) at=%g" % (i, k, i, SAMPLE),
-                "let bit%d = q_%d_%d gt %g" % (i, i, k, vdd / 2),
-                "let high%d = bit%d*mid%d + (1 - bit%d)*high%d" % (i, i, i, i, i),
-                "let low%d = bit%d*low%d + (1 - bit%d)*mid%d" % (i, i, i, i, i),
-            ]
+        control += bisection(count, window_steps(window, span, steps), vdd, "second_")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
@@ -152,8 +232,8 @@ def deck(entry, count=COUNT, seed=SEED, span=SPAN, steps=STEPS, prior=0, header=
 # Record
 # ------------------------------------------------------------------------------
 
-def decision(record, instance, step, vdd):
-    key = "q_%d_%d" % (instance, step)
+def decision(record, instance, step, vdd, prefix=""):
+    key = "%sq_%d_%d" % (prefix, instance, step)
     if key not in record:
         raise ValueError("record has no %s" % key)
     value = record[key]
@@ -162,7 +242,7 @@ def decision(record, instance, step, vdd):
     return 1 if value > vdd / 2 else 0
 
 
-def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS, windows=None):
+def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS, windows=None, prefix=""):
     """Each instance's offset in V, replayed from the decisions the deck printed.
 
     A search that never turned at one edge of its window leaves the threshold
@@ -174,13 +254,13 @@ def thresholds(record, vdd, count=COUNT, span=SPAN, steps=STEPS, windows=None):
     for i, (low, high) in enumerate(windows):
         for k in range(steps):
             middle = (low + high) / 2
-            key = "level_%d_%d" % (i, k)
+            key = "%slevel_%d_%d" % (prefix, i, k)
             if key not in record:
                 raise ValueError("record has no %s" % key)
             if not abs(record[key] - middle) <= 1e-6 + 1e-5 * abs(middle):
                 raise ValueError("%s = %r, the search expected %r"
                                  % (key, record[key], middle))
-            if decision(record, i, k, vdd):
+            if decision(record, i, k, vdd, prefix):
                 high = middle
             else:
                 low = middle
@@ -235,15 +315,19 @@ def window_steps(window=WINDOW, span=SPAN, steps=STEPS):
 def measure_detail(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL):
     """Offsets in mV with the output latch holding 0 and then 1 before each decision.
 
-    Both decks carry the same seed and the same netlist, so every instance keeps
-    its mismatch draw and only its latch history changes. The second search
-    runs inside a window about the first threshold, and over the whole range
-    again where any instance ends against an edge of its window.
+    Both searches run in one deck, so every instance keeps its mismatch draw
+    and only its latch state changes. The second search runs inside a window
+    about the first threshold. Where any instance ends against an edge of its
+    window, it is run again over the whole range in a deck of the same seed
+    and netlist.
     """
-    first = search(entry, folder, "offset_prior0", 0, None, STEPS, count, seed, header, cell)
+    text = deck(entry, count=count, seed=seed, header=header, cell=cell, window=WINDOW)
+    record = spice.run(text, folder, name="offset")
+    vdd = float(entry["vdd"])
+    first = thresholds(record, vdd, count=count)
     try:
-        second = search(entry, folder, "offset_prior1", 1, shifted_windows(first),
-                        window_steps(), count, seed, header, cell)
+        second = thresholds(record, vdd, count=count, steps=window_steps(),
+                            windows=shifted_windows(first), prefix="second_")
     except OutsideWindow:
         second = search(entry, folder, "offset_prior1_full", 1, None, STEPS, count, seed,
                         header, cell)
@@ -256,6 +340,8 @@ def measure_detail(entry, folder, count=COUNT, seed=SEED, header=None, cell=CELL
         "hysteresis_mv": statistics.fmean(steps),
         "worst_mv": max(offsets, key=abs),
         "offsets_mv": offsets,
+        "first_mv": [1e3 * value for value in first],
+        "second_mv": [1e3 * value for value in second],
     }
 
 

@@ -43,10 +43,23 @@ SLOPE_PS   = 50.0     # window before SAE for the split slope
 MAX_STEP   = "400p"
 TRTOL      = 1
 GRID_PS    = {1: 15, 0: 50}
-WINDOW_NS  = {1: 2.5, 0: 5.0}
+WINDOW_NS  = {1: 2.5, 0: 5.0}     # through Q at ss, which the model bench times
+SENSE_NS   = {1: 2.0, 0: 4.2}     # first read of this bench, past the kick
+AGAIN_NS   = {1: 1.65, 0: 3.9}    # later reads, past SAE at ss
+
+# Against WINDOW_NS on every read, the shorter windows moved no read figure by
+# more than 0.04 % in the bench's runs at the five corners (kick, ss, low
+# mode). The grid must start at the CLK edge: starting it 0.45 ns (fast) or
+# 0.9 ns (low) later moved the split by up to 2.6 % and the SAE delay by up to
+# 4.0 % at ff, and a 20 ps (fast) or 70 ps (low) spacing moved them by 1.0 %
+# and 1.4 %.
 
 WAVES   = "read.data"
 VECTORS = ("sae", "wordline", "cell_wordline", "bl", "blb", "q")
+
+# The split that the 6-sigma criterion needs is printed beside the split at SAE
+PRINTED = ("split_mv", "split_6sigma_mv", "second_split_mv", "kick_mv", "offset_sigma_mv",
+           "margin_sigma", "sae_delay_ps", "sae_delay_6sigma_ps")
 
 # Control pins of a column and the cell that carries them
 CONTROLS = (("PCH_N", "precharge"), ("WDE", "write_driver"), ("SAE", "sense_amp"))
@@ -249,15 +262,18 @@ def stop_ns(fast, reads=READS):
     return read_window(fast, reads)[1] + TAIL_NS
 
 
-def grid(fast, reads=READS):
-    """Breakpoint source: one corner every GRID_PS through the start of each read."""
+def grid(fast, reads=READS, first_ns=None):
+    """Breakpoint source: one corner every GRID_PS through the start of each read.
+
+    The first read's window is first_ns long, by default WINDOW_NS.
+    """
     fast = int(fast)
     spacing = GRID_PS[fast] * 1e-3
-    count = int(round(WINDOW_NS[fast] / spacing))
     windows = []
     for cycle in range(1, 1 + reads):
+        length = (first_ns or WINDOW_NS[fast]) if cycle == 1 else AGAIN_NS[fast]
         begin = timing.rise(fast, cycle)
-        windows.append((begin, begin + count * spacing))
+        windows.append((begin, begin + int(round(length / spacing)) * spacing))
     return spice.breakpoints(windows, spacing)
 
 
@@ -265,12 +281,13 @@ def grid(fast, reads=READS):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=()):
+def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(),
+         first_ns=None):
     """Read-path deck: one idle cycle with CLK running, then reads of one cell.
 
     A read that flips its cell after the sense amplifier has latched shows up
     as a wrong Q at the end of the second read. Probes are saved after the
-    vectors of VECTORS.
+    vectors of VECTORS. first_ns is the length of the first read's grid.
     """
     fast = int(fast)
     row, column = plan.row, plan.column
@@ -379,6 +396,9 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
                             "gate_%s_" % pin.lower())
 
     # Initial state
+    # Held by fading sources, because the 94 .ic nodes took 3.8 s of
+    # operating point in a 22.5 s run (ss, fast mode, sample 1). The holds left
+    # every figure unchanged within 0.001 % at ss and ff.
     lines += [
         "",
         "* initial state, output latch holding the inverse of the stored bit",
@@ -388,20 +408,24 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
     for index in range(ROWS):
         bit = plan.bit if index == row else 1 - plan.bit
         node = lambda net: netlist.inner("xcolumn", "xcell%d" % index, net, plan.drawn)
-        lines.append(".ic v(%s)=%s v(%s)=%s" % (node("q"), level(bit), node("qb"), level(1 - bit)))
+        lines += [spice.hold("cell%d_q" % index, node("q"), level(bit)),
+                  spice.hold("cell%d_qb" % index, node("qb"), level(1 - bit))]
     for index in range(COLUMNS):
         if index == column:
             continue
         bit = (word >> index) & 1
         cell = "xrow%d" % index
-        lines.append(".ic v(%s.q)=%s v(%s.qb)=%s v(bl%d)=%s v(blb%d)=%s" % (
-            cell, level(bit), cell, level(1 - bit), index, high, index, high))
-    lines.append(".ic v(q)=%s v(%s)=%s" % (
-        level(1 - plan.bit), netlist.inner("xcolumn", "xsense", "qb", plan.drawn), level(plan.bit)))
+        lines += [spice.hold("row%d_q" % index, cell + ".q", level(bit)),
+                  spice.hold("row%d_qb" % index, cell + ".qb", level(1 - bit)),
+                  spice.hold("row%d_bl" % index, "bl%d" % index, high),
+                  spice.hold("row%d_blb" % index, "blb%d" % index, high)]
+    lines += [spice.hold("out_q", "q", level(1 - plan.bit)),
+              spice.hold("out_qb", netlist.inner("xcolumn", "xsense", "qb", plan.drawn),
+                         level(plan.bit))]
 
     saved = ["v(sae)", "v(wl%d)" % row, "v(ws%d)" % column,
              "v(xcolumn.bl)", "v(xcolumn.blb)", "v(q)"] + list(probes)
-    lines += ["", "* breakpoints through each read"] + grid(fast, reads)
+    lines += ["", "* breakpoints through each read"] + grid(fast, reads, first_ns)
     lines += [
         "",
         ".option trtol=%g" % TRTOL,
@@ -410,9 +434,11 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
     return "\n".join(lines) + "\n"
 
 
-def build(plan, fast, header, cells, buffers, library_text, reads=READS, probes=()):
+def build(plan, fast, header, cells, buffers, library_text, reads=READS, probes=(),
+          first_ns=None):
     """Deck with its device count, refused above the read-path budget."""
-    text = deck(plan, fast, header, cells, buffers, reads=reads, probes=probes)
+    text = deck(plan, fast, header, cells, buffers, reads=reads, probes=probes,
+                first_ns=first_ns)
     library = {}
     for part in library_text + [text]:
         library.update(subcircuits(part))
@@ -429,7 +455,7 @@ def build(plan, fast, header, cells, buffers, library_text, reads=READS, probes=
     if devices > DEVICE_LIMIT:
         raise BenchError("read-path deck has %d kit devices, more than %d"
                          % (devices, DEVICE_LIMIT))
-    return deck(plan, fast, header, cells, buffers, devices, reads, probes), devices
+    return deck(plan, fast, header, cells, buffers, devices, reads, probes, first_ns), devices
 
 
 # ------------------------------------------------------------------------------
@@ -565,7 +591,8 @@ def run(generated, env):
     buffers, buffer_text = bench_cells(netlist_text, folder)
     library = [netlist_text, buffer_text]
     library += [(CELLS / ("bitcell_%s.sp" % config)).read_text() for config in CONFIGS]
-    text, devices = build(plan, env["fast"], env["header"], env["netlist"], buffers, library)
+    text, devices = build(plan, env["fast"], env["header"], env["netlist"], buffers, library,
+                          first_ns=SENSE_NS[env["fast"]])
     start = spice.child_seconds()
     spice.run(text, folder, "read")
     read_seconds = spice.child_seconds() - start
@@ -585,15 +612,21 @@ def run(generated, env):
     _, sigma = offset.measure(entry, folder / "offset", seed=env["seed"], header=header_text,
                               cell=amplifier.resolve())
     offset_seconds = spice.child_seconds() - start
-    split_mv = 1e3 * read.split
     notes = [
         "%s mode, %s: row %d, column %d, %s storing %d" % (
             plan.mode, plan.corner, plan.row, plan.column, plan.column_configs[plan.row], plan.bit),
         "%d kit devices in the read deck" % devices,
         "ngspice CPU time: read deck %.1f s, offset decks %.1f s" % (read_seconds, offset_seconds),
     ]
-    return notes, {
+    return notes, figures(read, again, sigma)
+
+
+def figures(read, again, sigma):
+    """Bench figures from the two reads and the offset sigma in mV."""
+    split_mv = 1e3 * read.split
+    return {
         "split_mv": split_mv,
+        "split_6sigma_mv": SIGMAS * sigma,
         "offset_sigma_mv": sigma,
         "margin_sigma": margin(split_mv, sigma),
         "second_split_mv": 1e3 * again.split,
@@ -610,15 +643,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         env = settings()
-        notes, figures = run(args.generated, env)
+        notes, found = run(args.generated, env)
     except (BenchError, waves.RunError, ValueError, RuntimeError, OSError) as error:
         print("sense: %s" % error, file=sys.stderr)
         return 1
     for note in notes:
         print("# " + note)
-    for name in ("split_mv", "second_split_mv", "kick_mv", "offset_sigma_mv", "margin_sigma",
-                 "sae_delay_ps", "sae_delay_6sigma_ps"):
-        print("%s = %.4g" % (name, figures[name]))
+    for name in PRINTED:
+        print("%s = %.4g" % (name, found[name]))
     return 0
 
 

@@ -155,6 +155,43 @@ class Windows(unittest.TestCase):
             offset.deck(ENTRY, count=3, header=HEADER, windows=windows)
 
 
+def control(text, offsets, shift, vdd):
+    """What ngspice prints for the deck's control section, with known thresholds.
+
+    The let, alter and echo lines are worked out as ngspice would, so the
+    second search's windows come from the deck's own arithmetic. Each run
+    gives Q high where the level exceeds the threshold, which the output
+    latch held at 1 raises by shift.
+    """
+    body = text.split(".control")[1].split(".endc")[0]
+    names = {"prior": float(re.search(r"^vprior prior 0 dc (\S+)$", text, re.M).group(1))}
+    found = {}
+
+    def value(expression):
+        expression = re.sub(r"v\(q(\d+)\)\[last\]", r"q[\1]", expression)
+        expression = expression.replace("length(time) - 1", "0").replace("floor(", "math.floor(")
+        expression = expression.replace(" lt ", " < ").replace(" gt ", " > ")
+        return float(eval(expression, {"math": math}, dict(names)))
+
+    for line in body.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "let":
+            names[words[1]] = value(line.split("=", 1)[1])
+        elif words[0] == "alter":
+            level = value(words[-1].replace("$&", ""))
+            names["prior" if words[1] == "vprior" else words[1]] = level
+        elif words[0] == "echo":
+            key, name = re.match(r'echo "(\S+) = \$&(\S+)"$', line).groups()
+            found[key] = names[name]
+        elif words[0] == "tran":
+            latch = names["prior"] > vdd / 2
+            names["q"] = [vdd if names["vp%d" % i] - names["vn%d" % i] > threshold + latch * shift
+                          else 0.0 for i, threshold in enumerate(offsets)]
+    return found
+
+
 class Measure(unittest.TestCase):
     """The two searches against a stand-in simulator of known thresholds."""
 
@@ -164,14 +201,8 @@ class Measure(unittest.TestCase):
         calls = []
 
         def simulate(text, folder, name="run"):
-            prior = int(float(re.search(r"^\.ic v\(q0\)=(\S+)", text, re.M).group(1)) > 0)
-            windows = [(float(low), float(high)) for low, high in zip(
-                re.findall(r"^let low\d+ = (\S+)$", text, re.M),
-                re.findall(r"^let high\d+ = (\S+)$", text, re.M))]
-            steps = len(re.findall(r"^tran ", text, re.M))
-            calls.append((name, steps))
-            levels = [value + prior * shift for value in self.OFFSETS]
-            return record(levels, vdd=ENTRY["vdd"], windows=windows, steps=steps)
+            calls.append((name, len(re.findall(r"^tran ", text, re.M))))
+            return control(text, self.OFFSETS, shift, ENTRY["vdd"])
 
         original = offset.spice.run
         offset.spice.run = simulate
@@ -187,16 +218,67 @@ class Measure(unittest.TestCase):
             self.assertAlmostEqual(value, 1e3 * (expected + shift / 2), delta=1e3 * RESOLUTION)
         self.assertAlmostEqual(result["hysteresis_mv"], 1e3 * shift, delta=2e3 * RESOLUTION)
 
+    # Both searches in one deck, and its windows are those of shifted_windows
     def test_second_search_in_window(self):
         result, calls = self.run_with(2.3e-3)
-        self.assertEqual(calls, [("offset_prior0", 10), ("offset_prior1", 7)])
+        self.assertEqual(calls, [("offset", 17)])
         self.check(result, 2.3e-3)
 
     def test_shift_beyond_window_searches_whole_range(self):
         result, calls = self.run_with(20e-3)
-        self.assertEqual(calls, [("offset_prior0", 10), ("offset_prior1", 7),
-                                 ("offset_prior1_full", 10)])
+        self.assertEqual(calls, [("offset", 17), ("offset_prior1_full", 10)])
         self.check(result, 20e-3)
+
+    def test_window_against_range_edge(self):
+        self.OFFSETS = [-62.0e-3, 60.0e-3, 0.0, 1e-3]
+        result, calls = self.run_with(1.1e-3)
+        self.assertEqual(calls, [("offset", 17)])
+        self.check(result, 1.1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class Deck(unittest.TestCase):
+
+    def test_latch_held_by_prior(self):
+        for prior, level in ((0, "0"), (1, "1.35")):
+            text = offset.deck(ENTRY, count=2, prior=prior, header=HEADER)
+            self.assertIsNone(re.search(r"^\.ic\b", text, re.M))
+            self.assertIn("vprior prior 0 dc %s" % level, text)
+            self.assertIn("bhold_q1 q1 0 i=(v(q1)-v(prior))", text)
+            self.assertIn("bhold_qb1 xsa1.qb 0 i=(v(xsa1.qb)-v(vdd)+v(prior))", text)
+
+    # The added sources follow the last instance, so the kit devices keep
+    # their order and each instance its mismatch draw
+    def test_instances_first(self):
+        text = offset.deck(ENTRY, count=3, header=HEADER)
+        order = re.findall(r"^(x\w+|b\w+)\s", text, re.M)
+        last = max(index for index, name in enumerate(order) if name.startswith("x"))
+        first = min(index for index, name in enumerate(order) if name.startswith("b"))
+        self.assertLess(last, first)
+        self.assertEqual([name for name in order if re.match(r"xsa\d", name)],
+                         ["xsa0", "xsa1", "xsa2"])
+
+    # A run stops once every instance has settled
+    def test_runs_stop_when_settled(self):
+        text = offset.deck(ENTRY, count=3, header=HEADER)
+        self.assertIn("stop when v(settled) > 2.5", text)
+        self.assertIn("save settled q0 q1 q2", text)
+        joined = re.sub(r"\n\+ ", " ", text)
+        line = re.search(r"^bsettled settled 0 v=(.*)$", joined, re.M).group(1)
+        self.assertEqual(line.count("u(v(settle"), 3)
+        self.assertIn("u(v(settle2)-%g)" % (offset.SETTLED * ENTRY["vdd"]) ** 2, line)
+        self.assertIn("bsettle2 settle2 0 v=(v(xsa2.rn)-v(xsa2.sn))*(v(q2)-v(xsa2.qb))", text)
+
+    def test_second_search_only_with_window(self):
+        single = offset.deck(ENTRY, count=2, header=HEADER)
+        self.assertNotIn("second_", single)
+        self.assertNotIn("alter vprior", single)
+        both = offset.deck(ENTRY, count=2, header=HEADER, window=offset.WINDOW)
+        self.assertIn("alter vprior dc = 1.35", both)
+        self.assertEqual(len(re.findall(r"^tran ", both, re.M)), 17)
 
 
 # ------------------------------------------------------------------------------

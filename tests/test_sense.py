@@ -107,6 +107,15 @@ class Split(unittest.TestCase):
             with self.assertRaises(sense.BenchError):
                 sense.margin(48.0, sigma)
 
+    # 6 sigma of 8 mV needs 48 mV, printed right after the split at SAE
+    def test_figures(self):
+        read = extract(*waveform(bit=1), bit=1)
+        found = sense.figures(read, read, 8.0)
+        self.assertAlmostEqual(found["split_6sigma_mv"], 48.0, places=9)
+        self.assertAlmostEqual(found["margin_sigma"], found["split_mv"] / 8.0, places=9)
+        self.assertEqual(sense.PRINTED[:2], ("split_mv", "split_6sigma_mv"))
+        self.assertEqual(set(sense.PRINTED), set(found))
+
     def test_output_checked(self):
         time, values = waveform(bit=1)
         sense.check_output(extract(time, values, 1), 1, VDD)
@@ -285,7 +294,12 @@ class RecordedCell(unittest.TestCase):
         for index in range(ROWS):
             stored = bit if index == row else 1 - bit
             node = "xcolumn.xcell%d%sq" % (index, "_" if plan.drawn else ".")
-            self.assertIn(".ic v(%s)=%s" % (node, "{vdd}" if stored else "0"), text)
+            self.assertIn("bhold_cell%d_q %s 0 i=(v(%s)-%s)" % (index, node, node,
+                                                               "{vdd}" if stored else "0"), text)
+
+        # The operating point is held by fading sources, not by .ic nodes
+        self.assertIsNone(re.search(r"^\.ic\b", text, re.M))
+        self.assertIn("bhold_out_q q 0 i=(v(q)-%s)" % ("0" if bit else "{vdd}"), text)
 
 
 # ------------------------------------------------------------------------------
@@ -294,30 +308,43 @@ class RecordedCell(unittest.TestCase):
 
 class Grid(unittest.TestCase):
 
-    def corners(self, fast):
-        text = " ".join(line.lstrip("+ ") for line in sense.grid(fast)).replace(")", "")
-        values = text.split("pwl(")[1].split()
+    def corners(self, fast, reads=sense.READS, first_ns=None):
+        text = " ".join(line.lstrip("+ ") for line in sense.grid(fast, reads, first_ns))
+        values = text.replace(")", "").split("pwl(")[1].split()
         return [float(value.rstrip("n")) for value in values[0::2]]
 
-    # Fast mode: 15 ps apart over 2.5 ns from the CLK edges at 15 and 25 ns
+    # Fast mode: 15 ps apart from the CLK edges at 15 and 25 ns, over 2.5 ns
+    # for the first read and 1.65 ns for the second
     def test_fast_corners(self):
         times = self.corners(1)
-        self.assertEqual(len(times), 1 + 2 * 168)
+        self.assertEqual(len(times), 1 + 168 + 111)
         self.assertEqual(times[1], 15.0)
         self.assertAlmostEqual(times[168], 17.505, places=6)
         self.assertEqual(times[169], 25.0)
+        self.assertAlmostEqual(times[-1], 26.65, places=6)
         self.assertAlmostEqual(times[2] - times[1], 0.015, places=6)
 
     def test_low_corners(self):
         times = self.corners(0)
-        self.assertEqual(len(times), 1 + 2 * 101)
+        self.assertEqual(len(times), 1 + 101 + 79)
         self.assertEqual(times[1], 45.0)
-        self.assertEqual(times[-1], 90.0)
+        self.assertEqual(times[102], 85.0)
+        self.assertAlmostEqual(times[-1], 88.9, places=6)
+
+    # The sense bench's first read is shorter, a single read keeps WINDOW_NS
+    def test_first_read_length(self):
+        times = self.corners(1, first_ns=sense.SENSE_NS[1])
+        self.assertEqual(len(times), 1 + 134 + 111)
+        self.assertAlmostEqual(times[134], 16.995, places=6)
+        times = self.corners(0, reads=1)
+        self.assertEqual(len(times), 1 + 101)
+        self.assertEqual(times[-1], 50.0)
 
     def test_corners_increase(self):
         for fast in (0, 1):
-            times = self.corners(fast)
-            self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
+            for first_ns in (None, sense.SENSE_NS[fast]):
+                times = self.corners(fast, first_ns=first_ns)
+                self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
 
 
 # ------------------------------------------------------------------------------
