@@ -21,7 +21,7 @@ WORDLINE_PAD_UM    = (1.360, 0.150, 1.690, 0.420)
 WORDLINE_MODEL     = "sky130_fd_pr__res_generic_po"
 SEGMENT_WIRE_FF    = 0.87
 
-# Metal bitline, 9.3 fF in all in the extraction of the drawn column
+# Metal bitline, 8.6 to 9.3 fF in all in the extractions of the drawn column
 BITLINE_CELL_FF    = 0.4
 BITLINE_FOOT_FF    = 3.0
 

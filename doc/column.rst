@@ -12,9 +12,10 @@ Bazlow drawn column
 The column that holds the overall slowest cell of ``make assign`` is drawn by
 ``layout/column.py`` (``make column-gds``), a klayout.db script that reads
 ``generated/cell_map.txt`` and ``generated/slowest.txt``, so a new assignment
-redraws the column. The current assignment gives every cell configuration c1
-(standard-Vt pull-downs, lvt access devices), and the slowest cell lies in
-column 15, so the drawn column holds sixteen c1 cells. The same script draws
+redraws the column. The current assignment gives columns 0 to 12
+configuration c3 and columns 13 to 15 configuration c1, and the slowest cell
+lies in row 0 of column 12, so the drawn column holds sixteen c3 cells. The
+same script draws
 one bit cell of each configuration, c0 to c3, in one footprint that differs
 only in the lvtn implant. Each is a listed cell of ``signoff/column.toml``
 with its own DRC and LVS.
@@ -27,11 +28,14 @@ bitline contacts and taps. The spacer keeps the bit cells' nwell (VCELL)
 x = 1.00 um and 4.00 um through every block, and the sense amplifier's input
 pair and latch pairs are drawn mirror-symmetric about x = 2.50 um.
 
-Each poly wordline is strapped by a 0.4 um metal 3 line with a contact in
-every cell, reached through a metal 2 jog. The array netlist models one
-column pitch of wordline as that strap (sky130_fd_pr__res_generic_m3,
-W 0.4 um, L 5.0 um) and places the wire capacitance of one wordline in the
-extraction, 1.6 fF, beside each column that is not drawn.
+Each wordline is the bit cell's own poly line, 0.15 um wide, with no strap.
+The array netlist models one column pitch of it as a kit poly resistor of
+the drawn width and squares (sky130_fd_pr__res_generic_po, W 0.15 um,
+32.4 squares), which the layout script and the netlist take from the same
+constants, and places the mean wire capacitance of one wordline in the
+extraction, 0.87 fF, beside each column that is not drawn. The Bazlow
+wordline document gives the resistance at each corner and the choices
+tried.
 
 The leaf cells are listed below with their size.
 
@@ -64,7 +68,7 @@ The ports of the drawn column are listed below. They match the schematic in
 ==========  ======  ===============================================
 Port        Layer   Description
 ==========  ======  ===============================================
-WL0..WL15   met3    wordline straps, labelled at the left edge
+WL0..WL15   met1    wordline contact pad of each row's bit cell
 PCH_N       met2    precharge, active low
 WDE         met2    write driver enable
 SAE         met2    sense amplifier enable
@@ -83,8 +87,9 @@ VSS         met3    ground, joined to the cells' edge tracks in the spacer
 Every bench of ``signoff/bazlow.toml`` that holds the column (macro, sense,
 leak) simulates this extraction in place of the schematic, and the columns
 of the array whose configurations equal the drawn one are instances of it.
-In the extraction the bitlines carry 9.3 fF and 8.8 fF of wiring, one
-wordline 1.6 fF, PCH_N 1.7 fF, SAE 5.1 fF and WDE 2.3 fF. The columns that
+In the extraction of the column of sixteen c3 cells the bitlines carry
+8.9 fF and 8.6 fF of wiring, one wordline 0.80 to 0.88 fF, PCH_N 1.7 fF,
+SAE 5.3 fF and WDE 2.3 fF. The columns that
 are not drawn keep a wire estimate taken from these figures (0.4 fF a cell
 and 3 fF through the periphery on each bitline).
 

@@ -34,7 +34,7 @@ word.
      +--------------+ |              v        v       v       v
      | row decoder  | |  +------------------------------------------+
      | 2 x 2:4      | +->| array: 16 columns x 16 hybrid cells      |
-     | predecoders, |    |   poly wordlines strapped by metal 3     |
+     | predecoders, |    |   poly wordlines with far-end clamps     |
      | 16 NAND2 and |--->|   column: precharge and equalize, cells, |
      | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
      +--------------+    |   sense amplifier with SR output latch   |
@@ -104,9 +104,12 @@ Standby             either       stopped low   as the mode
 
 In standby the clock is stopped low, every wordline is low and the bitlines
 are precharged, while the array holds its data. A read opens the wordline
-of the addressed word for one delay stage in fast mode and two in low mode,
-then closes it one stage before SAE rises. A write holds the wordline open
-until CLK falls.
+of the addressed word from CLK rising to the stop tap of the controller's
+delay chain, after a coarse, a fine and a coarse stage in fast mode and
+after coarse, fine, coarse and fine stages in low mode (a coarse stage is a
+clkdlybuf4s50 cell, a fine one a dlygate4sd1 cell). SAE rises one coarse
+stage after the stop, when the decoder and the far-end clamps have closed
+the line from both ends. A write holds the wordline open until CLK falls.
 
 The corners at which every figure is judged are listed below. In the kit's
 library, sf is fast nfet with slow pfet and fs is slow nfet with fast pfet.
@@ -375,19 +378,20 @@ offset's mismatch are not in the model.
 9. Cell map
 ===========
 
-``make assign`` gives every one of the 256 cells configuration c1
-(standard-Vt pull-downs, lvt access devices). With the wordline strapped by
-metal 3 in every cell, the read delay at ss is the same in every column, and
-the standard-Vt access devices of c2 and c3 read more than 1.2 times slower
-than the worst all-lvt cell in both modes, so neither is allowed anywhere.
-c1 passes every read SNM and write-margin screen of the search. The search
-records row 0 of column 15 as the slowest cell overall, and that column is
-drawn.
+``make assign`` gives columns 0 to 12 configuration c3 (standard-Vt
+pull-downs and access devices) and columns 13 to 15 configuration c1
+(standard-Vt pull-downs, lvt access devices), 208 cells c3 and 48 c1. On the
+poly wordline the read delay of a cell grows with its distance from the
+decoder, from 49 ps to 712 ps for c0 at ss in fast mode, so c3 stays within
+1.2 times the worst all-lvt cell up to column 12 in both modes and c1 takes
+the far columns. c2 and c3 pass every read SNM and write-margin screen, and
+c2 is never the least leaky choice. The search records row 0 of column 12
+(c3) as the slowest cell overall, at 804 ps in fast mode and 1045 ps in low
+mode at ss, and that column is drawn. The Bazlow wordline document gives
+the wordline and the choices tried.
 
 The model's read delay of each configuration on a row of that
-configuration alone is plotted below, at ss in both modes. The spread from
-column 0 to column 15 is under 0.5 ps, against about 15 ps (fast mode) and 42 ps
-(low mode) between c1 and c2.
+configuration alone is plotted below, at ss in both modes.
 
 .. image:: read_delay.png
    :width: 600px
@@ -404,7 +408,7 @@ delays (``build/model/model.txt``).
 The column that holds the slowest cell of ``make assign`` is drawn by
 ``layout/column.py`` (``make column-gds``), a klayout.db script that reads
 the cell map and the slowest-cell record in ``generated/``. On the current
-map it holds sixteen c1 cells. The same script draws one bit cell of each
+map it holds sixteen c3 cells. The same script draws one bit cell of each
 configuration, c0 to c3, in one footprint that differs only in the lvtn
 implant. The Bazlow drawn column document gives its floor plan, ports and
 extraction.
@@ -417,8 +421,8 @@ Column              5.00 um wide; sense amplifier, write driver, precharge
                     mirrored, 48.69 um in all; bounding box 5.00 um x
                     49.01 um, 245.03 um2
 Bit cell            5.00 um x 1.485 um, one footprint for c0 to c3
-Wordline            poly, strapped by a 0.4 um metal 3 line with a contact
-                    in every cell
+Wordline            the bit cell's poly, 0.15 um wide, 32.4 squares a cell
+                    (2.48 kohm at tt, 25 C), no strap
 Bitline wiring      9.4 fF (BL) and 8.9 fF (BLB), the sum of the wire
                     capacitances on each net in the extraction of that CI run
 DRC, LVS,           pass for the column and each of its leaf cells, in the

@@ -247,3 +247,84 @@ Total                               0.644 mW     0.588 mW        0.585 mW       
 The first column is the design with the strapped wordline and the c1 map
 before the sense amplifier was resized. The reasons why the total stays
 above 0.54 mW are given in the Bazlow design failures document, section 13.
+
+5. Review of the drawn column
+=============================
+
+The drawn column and the revised plan were reviewed by reading the
+netlists, the layout script, the records and the CI logs of the drawn
+column. The table below keeps its eight cases. R19, R20 and R22 concern the
+retention mode, which is not built yet, and stay open until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - With the wordline strapped by metal 3 in every cell, the read delay
+       at ss was the same in every column, c2 and c3 missed the 1.2 limit
+       everywhere, and all 256 cells were c1: standby ratio 0.385 and
+       hybrid array 52.48 nA, for 0.04 ns of access at ss.
+     - The wordline is the drawn poly, with its segment resistors taken
+       from the drawn line, and no strap. ``make assign`` gives 208 cells
+       c3 and 48 c1, and the leak bench gives a ratio of 0.246 and a hybrid
+       array of 33.62 nA at tt, 1.8 V, 125 C.
+     - The leakage row, the assignment report, and the table of wordline
+       choices in the Bazlow wordline document, section 2.
+   * - R16
+     - The read wordline stayed open one delay stage, so the split at SAE
+       was 1.08 to 1.55 V and the precharge restored a near full swing
+       after every read.
+     - The stop is the shortest tap of a coarse and fine chain that keeps
+       6 sigma at the slowest cell at fs, where the chain is fastest
+       against the cell, and a stop that tracks the wordline was not built.
+       The split at SAE stays large at ss and ff (Bazlow design failures
+       document, section 26). The sense bench prints the split at SAE and
+       the 6-sigma split side by side (``split_mv``, ``split_6sigma_mv``).
+     - sense_fast and sense_low at every corner, active_power, and the
+       crossings table of the Bazlow corners and crossings document.
+   * - R17
+     - CI took 208 CPU-minutes on one machine of this kind, and a machine
+       of this kind may have two cores, where CI must end within 120
+       minutes.
+     - The sense bench's offset search runs both latch states in one deck
+       that ends once every instance has settled, and the macro deck's
+       settings were searched for time points (Bazlow CPU time document).
+     - The CI run and its two-core run in the Bazlow CPU time document.
+   * - R18
+     - On the poly wordline the far end of a read wordline stayed above
+       VDD/10 long after SAE at ff, 125 C, 1.98 V.
+     - A far-end clamp on every row closes a read wordline from both ends
+       as WL_EN falls, and SAE follows the stop by one coarse chain stage.
+       The controller timing bench judges the last point of the line to
+       fall (``sae_to_far_low_ns``, ``last_low_column``).
+     - The controller timing runs at ff, 125 C, 1.98 V with typical and
+       high resistance and at the crossings (Bazlow controller timing
+       document and Bazlow corners and crossings document).
+   * - R19
+     - Lowering VCELL alone cannot reach a third of the standby, because a
+       c1 cell draws its lvt access device's leakage from the precharged
+       bitline.
+     - Open: the retention mode is not built.
+     - None yet.
+   * - R20
+     - The cold retention point would be set by ngspice's gmin, which is
+       larger than the real leakage at ss, -40 C.
+     - Open for the retention mode. The model's standby decks already read
+       every figure at gmin 1e-18 and 1e-17 (Bazlow design failures
+       document, section 23).
+     - The model's standby tables; the retention bench is not built.
+   * - R21
+     - The listed CI cuts could not reach 150 CPU-minutes.
+     - The budget per bench and the figures of the final CI run are kept
+       in the Bazlow CPU time document.
+     - The Bazlow CPU time document.
+   * - R22
+     - RET rising during an access and the zero keeper code would lose
+       data.
+     - Open: the retention mode is not built.
+     - None yet.

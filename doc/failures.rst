@@ -337,7 +337,7 @@ point settles the open latches. A shorter recovery time was not
 characterized.
 
 23. Standby decks at the lowest gmin
-===================================
+====================================
 
 The model's standby decks read each figure at gmin 1e-18 and 1e-17 with a
 matching abstol, and refuse a figure that moves by more than 1 % between
@@ -353,3 +353,70 @@ controller's outputs. In the ``make model`` run of the design of this
 section, 26 of the 60 standby decks converged at an abstol of 1e-18 and the
 other 34 at 1e-16, none needed the next decade of gmin, and every figure
 held within 1 %.
+
+24. Drawn poly wordline three times the estimate
+================================================
+
+The plan estimated about 800 ohm of poly wordline a cell. The bit cell draws
+its wordline 0.15 um wide across the 5 um pitch, and the kit's
+sky130_fd_pr__res_generic_po model, with its width bias at that width, gives
+2.48 kohm a cell at tt, 25 C, 2.73 kohm at 125 C, 1.93 kohm at ff, 125 C
+(low resistance), 2.55 kohm at ff, 125 C with high resistance and 3.54 kohm
+at ss, -40 C, so a row holds 31 to 57 kohm. The far end of a read wordline
+crossed VDD/2 0.69 ns after the near end at ss in fast mode, and with the
+controller that opened a read for one dlygate4sd1 stage the far end at ff,
+125 C, 1.98 V with high resistance rose to 0.44 V only and fell below VDD/10
+about 0.57 ns after SAE. The wordline was not widened, because every stretch
+of it lies within the diffusion and contact rules of its neighbours. The
+array closes each wordline from both ends through a clamp at its far end
+(the far-end clamp block), the read stays open until a stop tap that covers
+the far cell at ff and fs, and SAE follows the stop by one coarse stage
+(section 26).
+
+25. Delay-chain cell rejected by the model check
+================================================
+
+The first coarse stop stage was sky130_fd_sc_hd__dlygate4sd3_1. At ss,
+-40 C every deck that held it stopped before its first time point, because
+the bin of its 0.42 um by 0.5 um pfet_01v8_hvt has a negative Dsub and Pclm
+there and ngspice's BSIM4 parameter check ends the run (seen in the
+controller timing deck at ss, 1.62 V, fast mode). The coarse stages are
+sky130_fd_sc_hd__clkdlybuf4s50_1, about 2.5 dlygate4sd1 stages, whose hvt
+pfets are 0.82 um wide and pass the check at every corner.
+
+26. Stop chain that cannot follow the wordline
+==============================================
+
+The read stop comes from gates, whose delay grows about 2.2 times from ff,
+125 C, 1.98 V to ss, -40 C, 1.62 V, while the far end of the poly wordline
+changes by less than 1.7 times between those corners. A chain long enough
+for the far cell at fs and ff therefore holds the wordline open about twice
+as long as the slowest cell needs at ss. Six settings were run through the
+controller timing bench and the sense bench on the poly map:
+
+================================  ==========================  ===============================
+Stop (fast, low) and lead         sae_to_far_low_ns at ff,    Sense bench
+                                  125 C, 1.98 V (typical,
+                                  high resistance)
+================================  ==========================  ===============================
+1 and 2 fine stages, 1 fine lead  about 0.57 ns (high         not run
+                                  resistance only)
+4 and 3 fine stages, 1 fine lead  far end never at VDD/2      misread at fs, fast and low
+8 and 4 fine stages, 1 fine lead  0.216, 0.275 ns             not run
+8 and 4 fine stages, 3 fine lead  0.020, 0.079 ns             1,117 kit devices, over 1,100
+coarse, fine, coarse, fine and    0.004, 0.064 ns             misread at fs in low mode
+coarse, fine; 1 coarse lead
+coarse, fine, coarse and coarse,  0, 0.059 ns                 26.1 sigma at fs, fast mode,
+fine, coarse, fine; 1 coarse                                  the least of ff, fs and ss
+lead
+================================  ==========================  ===============================
+
+The last setting is the design. Its read access in the macro bench is
+3.752 ns at ss, 1.62 V, below the 5 ns limit and above the 3 ns stretch,
+and 10.79 ns in low mode at 1.35 V (``signoff sim signoff/bazlow.toml macro
+--corner ss`` on commit "Return the wordline to the drawn poly with far-end
+clamps, rerun the assignment on it, stop the read from a coarse and fine
+chain with a coarse lead to SAE, and keep the cell map and slowest-cell
+records in their own module"). A stop that tracks the wordline, such as a
+replica row whose far end fires the stop, would shorten the read at ss and
+was not built.

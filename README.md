@@ -23,7 +23,7 @@ delay, read SNM and write margin still hold. A mode pin selects fast mode
   +--------------+ |              v        v       v       v
   | row decoder  | |  +------------------------------------------+
   | 2 x 2:4      | +->| array: 16 columns x 16 hybrid cells      |
-  | predecoders, |    |   poly wordlines strapped by metal 3     |
+  | predecoders, |    |   poly wordlines with far-end clamps     |
   | 16 NAND2 and |--->|   column: precharge and equalize, cells, |
   | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
   +--------------+    |   sense amplifier with SR output latch   |
@@ -44,8 +44,10 @@ The cell configurations are listed below.
 An access takes place while CLK is high, and the bitlines are precharged
 while CLK is low, so a clock stopped low is the standby state. A, D, CE and WE
 pass through kit latches that close at the rising edge of CLK. RST_N holds
-precharge on and every wordline low. A read closes the wordline one delay
-stage before sae rises.
+precharge on and every wordline low. A read holds its wordline open until a
+stop tap of the controller's delay chain, and sae rises one coarse stage
+later, once the decoder and a clamp at the far end have closed the line from
+both ends.
 
 ## 2. Ports
 
