@@ -181,7 +181,8 @@ bench, and each repair is covered as listed below.
      - Every wordline is strapped by metal 3 with a contact in each cell, so
        a segment is a few ohms where the poly line was 1.6 kohm. A read stops
        the wordline one delay stage before SAE rises, and the row gate
-       pull-ups are 2 um, so the line falls faster.
+       pull-ups are 2 um, so the line falls faster. The strap was removed
+       later, and R18 gives the fix on the poly wordline.
      - The controller timing bench fails a run where the far wordline is
        above VDD/10 more than 0.1 ns after SAE (``sae_to_far_low_ns``), and
        its tests plant a late far wordline. Section 4 gives the figures.
