@@ -232,22 +232,29 @@ noise with its block simulations and bench, the c0 reference fault, and the
 datasheet figure and table scripts"), after the reset latch became a latch
 with its own reset; the macro bench of that CI run gave 0.585 mW.
 
-==================================  ===========  ==============  ==============  ==============
-Block                               Strapped     Pairs halved,   Read pulse      Commit a938c53
-                                    wordline     driver          one stage
-                                    and c1 map   downsized       shorter
-==================================  ===========  ==============  ==============  ==============
-Controller                          0.220 mW     0.211 mW        0.210 mW        0.213 mW
-Row decoder                         0.046 mW     0.047 mW        0.048 mW        0.046 mW
-Cells                               0.013 mW     0.011 mW        0.011 mW        0.014 mW
-Precharge                           0.167 mW     0.152 mW        0.150 mW        0.144 mW
-Write drivers, sense amplifiers     0.198 mW     0.167 mW        0.167 mW        0.171 mW
-Total                               0.644 mW     0.588 mW        0.585 mW        0.588 mW
-==================================  ===========  ==============  ==============  ==============
+==================================  ===========  ==============  ==============  ==============  ==============
+Block                               Strapped     Pairs halved,   Read pulse      Commit a938c53  Poly wordline,
+                                    wordline     driver          one stage                       clamps, stop
+                                    and c1 map   downsized       shorter                         chain
+==================================  ===========  ==============  ==============  ==============  ==============
+Controller                          0.220 mW     0.211 mW        0.210 mW        0.213 mW        0.227 mW
+Row decoder                         0.046 mW     0.047 mW        0.048 mW        0.046 mW        0.041 mW
+Cells                               0.013 mW     0.011 mW        0.011 mW        0.014 mW        0.016 mW
+Precharge                           0.167 mW     0.152 mW        0.150 mW        0.144 mW        0.148 mW
+Write drivers, sense amplifiers     0.198 mW     0.167 mW        0.167 mW        0.171 mW        0.143 mW
+Total                               0.644 mW     0.588 mW        0.585 mW        0.588 mW        0.575 mW
+==================================  ===========  ==============  ==============  ==============  ==============
 
 The first column is the design with the strapped wordline and the c1 map
-before the sense amplifier was resized. The reasons why the total stays
-above 0.54 mW are given in the Bazlow design failures document, section 13.
+before the sense amplifier was resized. The last column is the design of
+commit 7e878fd, with the drawn poly wordline, the far-end clamps (counted
+with the write drivers and sense amplifiers, whose supply they share) and
+the coarse and fine stop chain, run in the same way. Its macro bench at tt
+gave 0.573 mW. The controller now holds two coarse chain stages and a
+coarse lead stage, which toggle every cycle, and its share rose by
+0.014 mW. The share of the write drivers and sense amplifiers fell by
+0.028 mW, which this run does not break down further. The reasons why the total stays above 0.54 mW are given in the
+Bazlow design failures document, sections 13 and 27.
 
 5. Review of the drawn column
 =============================

@@ -420,3 +420,19 @@ chain with a coarse lead to SAE, and keep the cell map and slowest-cell
 records in their own module"). A stop that tracks the wordline, such as a
 replica row whose far end fires the stop, would shorten the read at ss and
 was not built.
+
+27. Active power on the poly wordline
+=====================================
+
+On the poly wordline with the far-end clamps and the coarse and fine stop
+chain, the macro bench gave 0.573 mW at tt, 1.8 V, 100 MHz, and the run of
+``python3 -m bazlow.power`` on the same design 0.575 mW, against 0.585 mW
+on the strapped wordline (Bazlow design review, section 4). The read still
+swings its bitline far beyond what the sense amplifier needs: at tt the
+split at SAE of the slowest cell is 1196 to 1334 mV against a 6-sigma split
+of 86 to 107 mV (``signoff sim signoff/bazlow.toml sense --corner tt``). The
+stop is set at fs, 125 C, where the chain is fastest against the cell and
+the least margin is 26 sigma, and a shorter stop missed at fs (section 26).
+The power stays above the 0.54 mW aim and below the 0.6 mW limit, and case
+R13 stays open. A stop that tracks the wordline would cut the read swing at
+the other corners and was not built.
