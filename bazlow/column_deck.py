@@ -52,7 +52,16 @@ def pulses(windows):
     for on, off in merged:
         points += ["%gn 0" % on, "%gn {vdd}" % (on + EDGE),
                    "%gn {vdd}" % off, "%gn 0" % (off + EDGE)]
-    return " ".join(points)
+    return points
+
+
+def source(name, points):
+    """PWL source on continuation lines of six points each."""
+    lines = ["v%s %s_src 0 pwl(" % (name, name)]
+    for start in range(0, len(points), 6):
+        lines.append("+ " + " ".join(points[start:start + 6]))
+    lines.append("+ )")
+    return lines
 
 
 def stimulus(cycles):
@@ -101,7 +110,7 @@ def deck():
         "* strobes, wordlines and data through kit buffers",
     ]
     for name, points in windows.items():
-        lines.append("v%s %s_src 0 pwl(%s)" % (name, name, pulses(points)))
+        lines += source(name, pulses(points))
         lines.append("xdrive_%s %s_src 0 0 vbuf vbuf %s %s" % (name, name, name, DRIVER))
     lines += [
         "",

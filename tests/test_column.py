@@ -50,9 +50,17 @@ class Pattern(unittest.TestCase):
         self.assertIn('echo "errors = $&errors"', text)
 
     def test_adjacent_pulses_merge(self):
-        points = column_deck.pulses([(1.0, 2.0), (2.0, 3.0)]).split()
-        times = [float(value[:-1]) for value in points[0::2] if value.endswith("n")]
-        self.assertEqual(times, sorted(times))
+        points = column_deck.pulses([(1.0, 2.0), (2.0, 3.0)])
+        times = [float(point.split()[0][:-1]) for point in points[1:]]
+        self.assertEqual(times, [1.0, 1.1, 3.0, 3.1])
+
+    def test_sources_wrap_a_few_points_a_line(self):
+        lines = column_deck.source("d", column_deck.pulses([(1.0, 2.0), (4.0, 5.0)]))
+        self.assertEqual(lines[0], "vd d_src 0 pwl(")
+        self.assertEqual(lines[-1], "+ )")
+        self.assertEqual([len(line.split()) // 2 for line in lines[1:-1]], [6, 3])
+        continued = [line for line in column_deck.deck().splitlines() if line.startswith("+")]
+        self.assertLess(max(len(line) for line in continued), 100)
 
 
 # ------------------------------------------------------------------------------
