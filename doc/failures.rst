@@ -353,3 +353,55 @@ controller's outputs. In the ``make model`` run of the design of this
 section, 26 of the 60 standby decks converged at an abstol of 1e-18 and the
 other 34 at 1e-16, none needed the next decade of gmin, and every figure
 held within 1 %.
+
+24. Edge breakpoints in the macro deck
+======================================
+
+Every corner of a PWL voltage source is a breakpoint, and after each one
+ngspice restarts at first order with a tenth of its last step. Each input
+edge of the macro deck has two corners 0.1 ns apart, so an edge takes eight
+to nine time points, and the three edges of a cycle (CLK rising and falling,
+and the input change while CLK is high) take about a third of the 91
+accepted time points of a fast-mode cycle at ss. The inputs were written as
+B sources, which set no breakpoints, with a separate PWL source whose
+corners put breakpoints back where a step must land. Gear integration of
+order 3 was tried as well.
+
+The settings below were run on the first 30 cycles at ss in fast mode
+against the same deck with its PWL sources, and the last row on the whole
+pattern at tt. Changes are those of accepted time points, Newton
+iterations and access.
+
+=====================================  ============  ==========  ===========
+Setting                                Time points   Iterations  Access
+=====================================  ============  ==========  ===========
+Gear integration up to order 3         -0.6 %        +1.3 %      0.0 %
+Breakpoints at every edge start only   -24.5 %       -14.4 %     -1.2 %
+Edge starts and the end of CLK rising  -13.6 %       -10.1 %     -1.1 %
+The same and the end of CLK falling    -5.6 %        -5.5 %      -1.2 %
+Edge starts and the end of CLK         -11.6 %       -4.0 %      +0.1 %
+rising, whole pattern at tt
+=====================================  ============  ==========  ===========
+
+The iterations fell by much less than the time points, because the steps
+that were saved needed fewer iterations than the rest (6.1 iterations an
+accepted time point at tt with PWL sources, 6.6 without). The whole pattern
+with breakpoints at the edge starts and the end of CLK rising (``signoff sim
+signoff/bazlow.toml macro`` on a patched copy) gave no bit errors, and
+against the deck with PWL sources it moved access by -1.14 % and power by
++0.19 % in fast mode at ss, access by +0.88 % and power by -0.58 % in low
+mode at ss, access by +0.11 % and power by +0.26 % in fast mode at tt, and
+access by +0.06 % and power by +0.26 % in fast mode at ff, with 12 % to 14 %
+fewer accepted time points at every corner and mode run but only 4.2 % less
+ngspice analysis time at tt in two runs side by side. The fast-mode access
+at ss is over the 1 % by which a change of the deck's settings may move a
+figure, so the deck keeps its PWL sources.
+
+The access of a single read moves by up to 1.3 % between two time grids,
+because the latest Q edge falls through the half-supply level between two
+time points about 0.1 ns apart, and the check interpolates linearly
+between them. At ss in fast mode, two of the 32 reads of the deck with PWL
+sources read 1.872 ns and the other 30 read 1.817 to 1.842 ns, while every
+read of the patched deck read 1.838 to 1.851 ns. Any setting that moves the
+time grid can therefore move the fast-mode access at ss by about 1 %
+without any change of the circuit's timing.
