@@ -7,7 +7,9 @@ PYTHON_EXE ?= python3
 CORNER  ?= ss
 MODE    ?= low
 TEMP    ?= 125
-JOBS    ?= 3
+# One run a core, at most three. Three runs on two cores stretched a macro
+# run to 1.5 times its CPU time and past 20 minutes.
+JOBS    ?= $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF := $(filter-out %.limits.toml,$(CONFIGS))
 

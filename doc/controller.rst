@@ -193,7 +193,6 @@ slack, found with ``report_checks -to`` on those ports. By that count the
 latch outputs of a fast-mode access would settle about 0.55 ns after the
 next CLK rise at the slow corner (ss, -40 C, 1.60 V), which misses the
 output delay of 0, so the check of the latch outputs is not met there. The
-reopening is not timed by the
-flow. In the transistor-level run at ss, -40 C, 1.62 V in fast mode
+reopening is not timed by the flow. In the transistor-level run at ss, -40 C, 1.62 V in fast mode
 (section 2), the last latch output of the write cycle crosses VDD/2
 1.05 ns before the next CLK rise.

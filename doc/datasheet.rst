@@ -195,7 +195,7 @@ against a transistor read of the slowest recorded cell in the same bench
 
 Standby is the clock stopped low: every wordline low, the bitlines
 precharged, the array holding its data. The currents below come from
-``make model`` run on the CI clone of commit a938c53 after that CI run
+``make model`` run on a clone of commit 841b6f1, the commit of the CI run
 (tag model). The model sums the standby current of each cell, with its
 precharged bitlines, over the cell map; the periphery is the controller and
 decoder plus sixteen columns' write driver and sense amplifier, in standby.
@@ -207,16 +207,16 @@ At 125 C:
 ======  ======  ===========  ============  =====  ==============
 Corner  VDD     Hybrid (nA)  All-lvt (nA)  Ratio  Periphery (nA)
 ======  ======  ===========  ============  =====  ==============
-tt      1.80 V  50.84        131.92        0.385  23.32
-ss      1.62 V  18.11        35.38         0.512  11.40
-ff      1.98 V  181.30       734.27        0.247  164.00
-sf      1.62 V  211.19       481.60        0.439  37.17
-fs      1.62 V  30.58        47.21         0.648  80.54
-tt      1.35 V  39.67        91.09         0.435  19.48
-ss      1.35 V  16.79        30.52         0.550  10.96
-ff      1.35 V  126.18       377.52        0.334  90.29
-sf      1.35 V  175.53       381.72        0.460  32.87
-fs      1.35 V  28.34        40.96         0.692  68.04
+tt      1.80 V  31.444       131.919       0.238  23.516
+ss      1.62 V  14.796       35.382        0.418  11.513
+ff      1.98 V  108.251      734.267       0.147  165.932
+sf      1.62 V  92.803       481.595       0.193  37.434
+fs      1.62 V  28.097       47.213        0.595  81.055
+tt      1.35 V  25.524       91.088        0.280  19.647
+ss      1.35 V  14.079       30.524        0.461  11.066
+ff      1.35 V  72.521       377.523       0.192  91.170
+sf      1.35 V  77.693       381.716       0.204  33.113
+fs      1.35 V  26.270       40.962        0.641  68.468
 ======  ======  ===========  ============  =====  ==============
 
 At 25 C:
@@ -224,16 +224,16 @@ At 25 C:
 ======  ======  ===========  ============  =====  ==============
 Corner  VDD     Hybrid (nA)  All-lvt (nA)  Ratio  Periphery (nA)
 ======  ======  ===========  ============  =====  ==============
-tt      1.80 V  0.653        1.455         0.449  0.339
-ss      1.62 V  0.151        0.254         0.595  0.076
-ff      1.98 V  2.891        12.892        0.224  1.452
-sf      1.62 V  3.109        7.263         0.428  0.300
-fs      1.62 V  0.135        0.229         0.587  0.118
-tt      1.35 V  0.189        0.629         0.300  0.034
-ss      1.35 V  0.029        0.105         0.275  0.011
-ff      1.35 V  1.245        4.742         0.263  0.208
-sf      1.35 V  2.349        5.254         0.447  0.184
-fs      1.35 V  0.034        0.100         0.342  0.036
+tt      1.80 V  0.486        1.455         0.334  0.341
+ss      1.62 V  0.136        0.254         0.538  0.077
+ff      1.98 V  1.816        12.892        0.141  1.463
+sf      1.62 V  0.988        7.263         0.136  0.303
+fs      1.62 V  0.126        0.229         0.547  0.120
+tt      1.35 V  0.079        0.629         0.125  0.035
+ss      1.35 V  0.018        0.105         0.169  0.012
+ff      1.35 V  0.541        4.742         0.114  0.209
+sf      1.35 V  0.697        5.254         0.133  0.185
+fs      1.35 V  0.027        0.100         0.271  0.036
 ======  ======  ===========  ============  =====  ==============
 
 The standby current of one cell of each configuration at tt, 1.8 V is
@@ -245,7 +245,7 @@ Configuration  125 C (nA)   25 C (pA)
 c0             0.515        5.7
 c1 (used)      0.199        2.5
 c2             0.422        4.9
-c3             0.105        1.7
+c3 (used)      0.105        1.7
 =============  ===========  ==========
 
 Every standby deck ran at gmin 1e-18 and again at 1e-17, and a figure counts
@@ -574,6 +574,15 @@ lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the
 
 The following were not run, or are not met.
 
+- The fast-mode access at ss, -40 C, 1.62 V misses the 3 ns stretch of the
+  row fast_access, while it meets the 5 ns limit, because the stop of the
+  read is set by the fast corners (Bazlow design failures, section 26).
+- Active power stays above the 0.54 mW aim of the design review (case R13),
+  because the read swings its bitline far beyond the 6-sigma split at every
+  corner but fs (Bazlow design failures, section 27).
+- The planted fault c0_pulldown_standard_vt is no longer caught: on the
+  current map it raises the standby ratio to 0.608 only, and it stands in
+  ``signoff/pending``.
 - Standby current is given at 125 C and 25 C only. The model's periphery
   standby has no figure at -40 C, because its column deck moved by more
   than 1 % over a decade of gmin there (Bazlow design failures, section 23).
@@ -581,16 +590,23 @@ The following were not run, or are not met.
   times longer than 1.0 ns and 2.0 ns, and a reset recovery shorter than
   those setup times were not characterized.
 - The flow's setup slack does not time the reopening of the input latches
-  at the sense tap's falling edge, so it is optimistic by up to that tap's
-  fall delay (Bazlow controller timing, section 3).
+  at the sense tap's falling edge. Counted by hand from the routed
+  controller's timing report, the latched inputs would settle after the
+  next rising edge at the flow's slow corner in fast mode, while the
+  transistor-level controller timing run at ss, -40 C, 1.62 V settles them
+  1.05 ns before it (Bazlow controller timing, section 3).
+- The sense-amplifier offset search reads each decision at a fixed time, and
+  at ss in low mode some outputs are still near half the supply then, so the
+  low-mode offset at ss depends on that time.
 - The model was compared with the read-path deck of the sense bench only,
-  not with the macro bench, whose access is 24 % longer at ss in fast mode;
-  that gap was not analysed.
-- The crossings of the Bazlow corners and crossings document were not rerun
-  with the model bench.
-- Active power stays above the 0.54 mW aim of the design review (case R13).
-- The CI was timed on one machine with 8 cores only. On two cores, and on a
-  machine of this kind 1.6 to 1.9 times slower, it was not run (Bazlow CPU
-  time).
+  not with the macro bench, whose access is longer; that gap was not
+  analysed.
+- The crossings were rerun with the controller timing, block and sense
+  benches, but the read SNM and write-margin benches take no resistance
+  corner and did not run at the four crossings with high resistance, and
+  the model bench was not run at the crossings (Bazlow corners and
+  crossings).
+- A stop that tracks the wordline (a replica row) and a strap at group ends
+  were not built (Bazlow wordline).
 - The retention mode, in which the array supply is lowered through a
   keeper, is not built.
