@@ -56,8 +56,9 @@ slow_column    5.00 x 48.69    the column, ports labelled on metal in the top ce
 
 The picture is made by ``python3 scripts/layout_png.py
 build/column/slow_column.gds doc/column_layout.png --run RUN`` from the
-layout that ``make column-gds`` drew in the CI run of commit a938c53, and
-it names that run beneath the cell's bounding box.
+layout that ``make column-gds`` drew on commit 841b6f1, whose layout script
+and cell map equal those of the CI run of commit b6b0ad2, and it names that
+run beneath the cell's bounding box.
 
 2. Ports
 ========

@@ -145,14 +145,14 @@ Clock period                          10 ns        40 ns          extracted
 Input setup before the rising edge    9.0 ns       38.0 ns        extracted
 Input hold after the rising edge      1.0 ns       2.0 ns         extracted
 RST_N high before the first edge      9.0 ns       38.0 ns        extracted
-Read access from the rising edge,     0.91 to      1.95 to        extracted
-over the five corners                 1.87 ns      4.63 ns
+Read access from the rising edge,     1.73 to      3.81 to        extracted
+over the five corners                 3.75 ns      10.79 ns
 ====================================  ===========  =============  ==========
 
 Setup, hold and reset recovery are the times that the benches apply and
 pass at every corner, not the least times at which the macro still works.
 The read access at each corner, from the macro bench of the CI run of
-commit a938c53, is listed below. Access is the time from the rising edge of
+commit b6b0ad2, is listed below. Access is the time from the rising edge of
 CLK at VDD/2 to the last Q bit of a read that crosses VDD/2, the worst over
 every read of the pattern. Fast mode is run at each corner's own supply,
 low-voltage mode at 1.35 V.
@@ -161,15 +161,16 @@ low-voltage mode at 1.35 V.
 Corner  Fast mode     Low-voltage   Supply in fast mode
                       mode, 1.35 V
 ======  ============  ============  =====================
-tt      1.128 ns      2.736 ns      1.80 V
-ss      1.872 ns      4.627 ns      1.62 V
-ff      0.911 ns      1.947 ns      1.98 V
-sf      1.397 ns      2.392 ns      1.62 V
-fs      1.499 ns      2.553 ns      1.62 V
+tt      2.252 ns      5.802 ns      1.80 V
+ss      3.752 ns      10.792 ns     1.62 V
+ff      1.728 ns      3.810 ns      1.98 V
+sf      2.892 ns      5.028 ns      1.62 V
+fs      2.875 ns      4.733 ns      1.62 V
 ======  ============  ============  =====================
 
 Low-voltage access has no limit in the specification. Fast-mode access is
-the row fast_access (at most 5 ns, stretch 3 ns).
+the row fast_access (at most 5 ns, stretch 3 ns), and at ss it misses the
+stretch (section 13).
 
 5. Results
 ==========
@@ -177,7 +178,8 @@ the row fast_access (at most 5 ns, stretch 3 ns).
 Every row of the specification, with its limit and its figure at each
 corner, is listed below. The table is written by
 ``scripts/datasheet_tables.py`` from the figures of the CI run of commit
-a938c53, and the last column gives each row's tag. Every row is met.
+b6b0ad2, and the last column gives each row's tag. Every row is met, and the
+stretch of fast_access is missed at ss.
 
 .. include:: datasheet_results.rst
 
@@ -185,7 +187,7 @@ The logic and flow rows run once, with no corner of the kit's transistor
 models, and the table gives their one figure under tt. The logic bench
 simulates the synthesized netlist with zero-delay kit models, and the flow
 judges its own slow and fast Liberty corners with a 5 % derate: the worst
-setup slack, 2.088 ns, is at the slow corner and the worst hold slack,
+setup slack, 0.358 ns, is at the slow corner and the worst hold slack,
 0.116 ns, at the fast corner. The model rows give the model's read access
 against a transistor read of the slowest recorded cell in the same bench
 (section 11).
@@ -255,12 +257,12 @@ of the smallest current read, because they found no operating point with the
 lower abstol (Bazlow design failures, section 23). None fell back to the
 next decade of gmin.
 
-The leak bench of the CI run, which simulates both whole arrays with the
-drawn column's extraction at tt, 1.8 V, 125 C (tag extracted), gives
-52.48 nA for the hybrid array, 136.43 nA for the all-lvt array, a ratio of
-0.385 against the limit of at most 0.85 (stretch 0.70), and 23.16 nA for the
-periphery. The model's sum of single cells is 3.1 % (hybrid) and 3.3 %
-(all-lvt) below the bench.
+The leak bench of the CI run of commit b6b0ad2, which simulates both whole
+arrays with the drawn column's extraction at tt, 1.8 V, 125 C (tag
+extracted), gives 33.62 nA for the hybrid array, 136.43 nA for the all-lvt
+array, a ratio of 0.246 against the limit of at most 0.85 (stretch 0.70),
+and 23.65 nA for the periphery. The model's sum of single cells is 6.5 %
+(hybrid) and 3.3 % (all-lvt) below the bench.
 
 .. image:: leakage.png
    :width: 600px
@@ -275,51 +277,55 @@ Active power is the supply current times VDD averaged over the
 alternating stretch of the macro bench's pattern, a write and a read in
 turn, where every access moves all sixteen bits, at 100 MHz in fast mode
 and 25 MHz in low-voltage mode. The figures come from the macro bench of
-the CI run of commit a938c53 (tag extracted). The row active_power limits
+the CI run of commit b6b0ad2 (tag extracted). The row active_power limits
 the figure at tt, 1.8 V, 100 MHz to at most 0.6 mW.
 
 ======  ===================  =====================
 Corner  Fast mode, 100 MHz,  Low-voltage mode,
         corner's supply      25 MHz, 1.35 V
 ======  ===================  =====================
-tt      0.585 mW (1.80 V)    0.082 mW
-ss      0.475 mW (1.62 V)    0.084 mW
-ff      0.754 mW (1.98 V)    0.086 mW
-sf      0.461 mW (1.62 V)    0.082 mW
-fs      0.485 mW (1.62 V)    0.090 mW
+tt      0.573 mW (1.80 V)    0.077 mW
+ss      0.445 mW (1.62 V)    0.076 mW
+ff      0.773 mW (1.98 V)    0.086 mW
+sf      0.467 mW (1.62 V)    0.078 mW
+fs      0.488 mW (1.62 V)    0.088 mW
 ======  ===================  =====================
 
 The share of each block at tt, 1.8 V, 100 MHz is listed below, from
 ``python3 -m bazlow.power --corner tt --column
-build/extracted/slow_column.spice`` run on the CI clone of commit a938c53
-after that CI run (tag extracted). It runs the macro deck with each block on
-its own supply, and its total is 0.5 % above the macro bench's.
+build/extracted/slow_column.spice`` run on commit 7e878fd, whose circuits
+equal those of the CI run (tag extracted). It runs the macro deck with each
+block on its own supply, and its total is 0.3 % above the macro bench's.
+The far-end wordline clamps share the supply of the write drivers and sense
+amplifiers and are counted with them.
 
 ==================================  ===========
 Block                               Power
 ==================================  ===========
-Controller                          0.213 mW
-Row decoder                         0.046 mW
-Cells                               0.014 mW
-Precharge                           0.144 mW
-Write drivers, sense amplifiers     0.171 mW
-Total                               0.588 mW
+Controller                          0.227 mW
+Row decoder                         0.041 mW
+Cells                               0.016 mW
+Precharge                           0.148 mW
+Write drivers, sense amplifiers     0.143 mW
+Total                               0.575 mW
 ==================================  ===========
 
 Active power is above the aim of 0.54 mW that the Bazlow design review
-(case R13) sets below the limit. The read bitline falls almost to ground
-within the shortest wordline pulse that the delay chain gives, so a read
-costs the precharge about as much as a write, and the controller's share
-goes into clocking 23 input latches and driving PCH_N, SAE and WDE across
-sixteen columns (Bazlow design failures, section 13).
+(case R13) sets below the limit. The stop of a read is set by the fs corner,
+so at tt the read bitline of the slowest cell still falls by 1.2 to 1.3 V
+where the sense amplifier needs about 0.1 V, and the precharge restores that
+swing after every read. The controller's share goes into its delay chain and
+the clocking of 23 input latches, and into driving PCH_N, SAE and WDE across
+sixteen columns (Bazlow design failures, sections 13 and 27).
 
 8. Read stability and sense margin
 ==================================
 
 The read SNM is the butterfly of a cell with its wordline and bitlines at
-VDD, for 30 mismatch samples of the configuration in use, c1, at each
-corner (snm bench of the CI run of commit a938c53, tag schematic). The
-figure is the mean minus 3 sigma of the 30 samples.
+VDD, for 30 mismatch samples of each configuration in use, c1 and c3, at
+each corner (snm bench of the CI run of commit b6b0ad2, tag schematic). The
+figure is the mean minus 3 sigma of the 30 samples, for the worse of the two
+configurations, which is c1 at every corner.
 
 ======  ========================  ========================
 Corner  At 1.62 V (mV)            At 1.35 V (mV)
@@ -339,41 +345,47 @@ Their sample with the smallest read SNM gives 242.1 mV.
    :width: 600px
 
 The figure is made by ``python3 scripts/plots.py butterfly --config c1``
-from the snm bench's curves at sf, 1.62 V in the same CI run.
+from the snm bench's curves at sf, 1.62 V in the CI run of commit a938c53.
+The c1 cell and the snm bench are unchanged since, and the CI run of commit
+b6b0ad2 gave the same c1 figures at every corner.
 
 The sense margin is the split between BL and BLB at the rise of SAE over
 the sense amplifier's offset sigma, for the slowest recorded cell. The sense
 bench of the same CI run simulates that read with the drawn column's
 extraction, in two mismatch samples of the read path, and takes the offset
-sigma from 16 mismatched sense amplifiers (tag extracted). The worst sample
-at each corner is listed below, beside the model bench's margin, split and
-failure estimates of the same run (tag model). The model's probability that
+sigma from 32 mismatched sense amplifiers (tag extracted). The worst sample
+at each corner is listed below with its split at SAE and the 6-sigma split
+of its own offset sigma, beside the model bench's margin, split and failure
+estimates of the same run (tag model). The model's probability that
 a cell misreads is the Gaussian tail Q(dV / sigma_offset) of its split at
 SAE, and the array's is the sum over the 256 cells.
 
-======  ====  ==========  ===========  ============  ===========  ============
-Corner  Mode  Sense       Model        Model split   log10 P,     log10 P,
-              bench       margin       at SAE (mV)   slowest      array
-              (sigma)     (sigma)                    cell
-======  ====  ==========  ===========  ============  ===========  ============
-tt      fast  82.8        62.1         1048          -840         -838
-ss      fast  96.2        72.5         1098          -1142        -1140
-ff      fast  58.7        40.2         824           -353         -351
-sf      fast  64.0        47.4         853           -490         -487
-fs      fast  52.8        35.4         629           -274         -272
-tt      low   83.8        71.9         1085          -1125        -1123
-ss      low   94.1        88.4         1220          -1697        -1695
-ff      low   63.2        47.0         798           -481         -478
-sf      low   73.9        64.1         1062          -895         -892
-fs      low   68.3        46.4         756           -469         -466
-======  ====  ==========  ===========  ============  ===========  ============
+======  ====  ==========  ==========  ==========  ========  ==========  ========  ========
+Corner  Mode  Sense       Split at    6-sigma     Model     Model       log10 P,  log10 P,
+              bench       SAE (mV)    split (mV)  margin    split at    slowest   array
+              (sigma)                             (sigma)   SAE (mV)    cell
+======  ====  ==========  ==========  ==========  ========  ==========  ========  ========
+tt      fast  74.9        1334        106.9       89.9      1518        -1759     -1757
+ss      fast  92.6        1436        93.0        93.5      1417        -1899     -1898
+ff      fast  84.2        1625        115.8       86.3      1767        -1618     -1511
+sf      fast  78.3        1184        90.8        83.9      1510        -1529     -1528
+fs      fast  26.1        383         87.9        59.9      1064        -781      -780
+tt      low   84.2        1319        94.0        88.6      1337        -1706     -1705
+ss      low   94.6        1323        83.9        97.6      1349        -2072     -2071
+ff      low   72.2        1302        108.2       76.5      1301        -1275     -1273
+sf      low   74.7        1305        104.9       80.7      1337        -1417     -1416
+fs      low   71.1        1225        103.4       65.6      1070        -936      -934
+======  ====  ==========  ==========  ==========  ========  ==========  ========  ========
 
-Both benches are far above the 6 sigma of rows sense_fast and sense_low.
-The model's split at SAE is 7 to 34 % below the transistor read of the
-model bench (at ss in fast mode 1098 mV against 1495 mV), so its failure
-estimates lie on the safe side. A probability of 10^-274 says only that a
-Gaussian offset does not reach the split; defects and noise other than the
-offset's mismatch are not in the model.
+Both benches are far above the 6 sigma of rows sense_fast and sense_low,
+and the split at SAE is 4 to 16 times the 6-sigma split, because the stop
+is set by fs in fast mode (section 13). The model's split at SAE lies within
+15 % of the model bench's transistor read at every corner but fs in fast
+mode, where the model gives 1064 mV against 812 mV, so its failure estimate
+there is not on the safe side; the cause of that gap was not analysed. A
+probability of 10^-781 says only that a Gaussian offset does not reach the
+split; defects and noise other than the offset's mismatch are not in the
+model.
 
 9. Cell map
 ===========
@@ -397,8 +409,9 @@ configuration alone is plotted below, at ss in both modes.
    :width: 600px
 
 The figure is made by ``python3 scripts/plots.py read-delay --model
-build/model/model.json`` from ``make model`` run on the CI clone of commit
-a938c53 after that CI run, and its figures are tagged model. The same run's
+build/model/model.json`` from ``make model`` run on a clone of commit
+841b6f1, whose circuits and benches equal those of the CI run of commit
+b6b0ad2, and its figures are tagged model. The same run's
 read delays at columns 0, 8 and 15 at every corner are in its table of read
 delays (``build/model/model.txt``).
 
@@ -423,10 +436,11 @@ Column              5.00 um wide; sense amplifier, write driver, precharge
 Bit cell            5.00 um x 1.485 um, one footprint for c0 to c3
 Wordline            the bit cell's poly, 0.15 um wide, 32.4 squares a cell
                     (2.48 kohm at tt, 25 C), no strap
-Bitline wiring      9.4 fF (BL) and 8.9 fF (BLB), the sum of the wire
-                    capacitances on each net in the extraction of that CI run
+Bitline wiring      8.9 fF (BL) and 8.6 fF (BLB), the sum of the wire
+                    capacitances on each net in the extraction of the
+                    column of sixteen c3 cells
 DRC, LVS,           pass for the column and each of its leaf cells, in the
-extraction          CI run of commit a938c53 (``signoff run
+extraction          CI run of commit b6b0ad2 (``signoff run
                     signoff/column.toml``)
 column_pattern      0 bits at all five corners at 1.35 V (tag extracted)
 ==================  ==========================================================
@@ -436,8 +450,9 @@ column_pattern      0 bits at all five corners at 1.35 V (tag extracted)
 
 The picture is made by ``python3 scripts/layout_png.py
 build/column/slow_column.gds doc/column_layout.png --run RUN`` from the
-layout that ``make column-gds`` drew in the CI run of commit a938c53, and
-names that run beneath the cell.
+layout that ``make column-gds`` drew on commit 841b6f1, whose layout script
+and cell map equal those of the CI run, and names that run beneath the
+cell.
 
 11. Model
 =========
@@ -506,39 +521,37 @@ TEMP=125`` prints one mode at one temperature at every corner; run on the CI
 clone of commit a938c53, it printed its four tables in 1.3 minutes of wall
 time.
 
-The model bench's figures in the CI run of commit a938c53 are listed below:
-the model's access of the recorded slowest cell (row 0, column 15, c1,
-storing 1), the transistor read of that cell (tag extracted), their
-difference, and the model's slowest cell over the whole array (tag model).
-That cell is row 1 of column 15, which stores 0, and it reads later than the
-recorded cell wherever the output latch's falling edge resolves more slowly
-than its rising edge.
+The model bench's figures in the CI run of commit b6b0ad2 are listed below:
+the model's access of the recorded slowest cell of each mode and corner
+(row 0 or 1 of column 12, c3, and at ff in fast mode row 1 of column 15, c1),
+the transistor read of that cell (tag extracted), their difference, and the
+model's slowest cell over the whole array (tag model), which is in column 12
+at every corner.
 
 ======  ====  ===========  ===========  ==========  =============
 Corner  Mode  Model (ns)   Transistor   Difference  Model, slowest
                            read (ns)                cell (ns)
 ======  ====  ===========  ===========  ==========  =============
-tt      fast  0.998        0.997        +0.09 %     0.998
-ss      fast  1.505        1.504        +0.02 %     1.584
-ff      fast  0.764        0.754        +1.35 %     0.810
-sf      fast  1.231        1.226        +0.38 %     1.231
-fs      fast  1.262        1.244        +1.40 %     1.352
-tt      low   2.329        2.341        -0.53 %     2.329
-ss      low   3.713        3.731        -0.48 %     3.879
-ff      low   1.611        1.610        +0.08 %     1.712
-sf      low   2.083        2.099        -0.76 %     2.083
-fs      low   2.107        2.119        -0.55 %     2.250
+tt      fast  2.054        2.061        -0.36 %     2.109
+ss      fast  3.415        3.423        -0.22 %     3.495
+ff      fast  1.635        1.596        +2.40 %     1.636
+sf      fast  2.704        2.723        -0.68 %     2.704
+fs      fast  2.695        2.704        -0.32 %     2.695
+tt      low   5.368        5.389        -0.39 %     5.368
+ss      low   9.722        9.750        -0.29 %     9.722
+ff      low   3.619        3.653        -0.93 %     3.619
+sf      low   4.532        4.566        -0.73 %     4.638
+fs      low   4.211        4.252        -0.97 %     4.356
 ======  ====  ===========  ===========  ==========  =============
 
 The access is set mostly by the delay chain to SAE and the sense
-amplifier's resolution, so it agrees closely although the model's split at
-SAE is 7 to 34 % below the transistor read's (section 8). The transistor
-read is the read-path deck of the sense bench: the drawn column's
-extraction, the controller and decoder, and the loads of the other columns,
-with one read from a precharged state. The macro bench's access, the worst
-bit over every read of the pattern with the whole array, is longer (1.872 ns
-at ss in fast mode against 1.504 ns here). The model was not compared with
-the macro bench, and the cause of that gap was not analysed.
+amplifier's resolution, so it agrees closely with the transistor read. The
+transistor read is the read-path deck of the sense bench: the drawn
+column's extraction, the controller and decoder, and the loads of the other
+columns, with one read from a precharged state. The macro bench's access,
+the worst bit over every read of the pattern with the whole array, is longer
+(3.752 ns at ss in fast mode against 3.423 ns here). The model was not
+compared with the macro bench, and the cause of that gap was not analysed.
 
 12. Planted faults
 ==================
@@ -547,8 +560,9 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run``
 applies to a copy of the project, rebuilding what the patch touches. It then
 runs only the check or row that should catch the fault, at every corner of
 that row, and the fault is caught only if that check fails. The faults are
-listed below with the figure that the CI run of commit a938c53 gave on each
-patched copy.
+listed below with the figure that each patched copy gave, from the CI run
+of commit b6b0ad2 where it is caught and from a leak bench run on a patched
+copy where it is not.
 
 ========================  ==========================================  =====================  =======================
 Fault                     Slip                                        Caught by              Figure with the fault
@@ -556,17 +570,17 @@ Fault                     Slip                                        Caught by 
 pulldown_at_access_width  the c1 pull-down drawn at the access        snm_1v62 (schematic)   -20.3 mV at sf, 1.62 V,
                           device's width, W 0.42 um in place of                              3 of 10 values below
                           1.05 um                                                            100 mV
-c0_pulldown_standard_vt   the pull-down of the all-lvt reference      leakage (extracted)    ratio 0.948 at tt,
-                          cell c0 given the standard-Vt model, which                         1.8 V, 125 C (at most
-                          moves the model's c0 leakage and the                               0.85)
-                          standby ratio
+c1_pullup_minimum_length  the c1 pull-up drawn at L 0.15 um in place  leakage (extracted)    ratio 1.227 at tt,
+                          of 0.35 um                                                         1.8 V, 125 C (at most
+                                                                                             0.85)
+c0_pulldown_standard_vt   the pull-down of the all-lvt reference      not caught             ratio 0.608 (at most
+                          cell c0 given the standard-Vt model                                0.85); listed in
+                                                                                             ``signoff/pending``
 sae_on_write              SAE gated by the access enable in place of  logic_bench (gate      218 failures (at most
                           the read decode, so it also fires on        level)                 0)
                           writes
-lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the drawn       49 nfet_01v8 and 33
-                          pull-down of the drawn column               column                 nfet_01v8_lvt in the
-                                                                                             layout against 50 and
-                                                                                             32 in the schematic
+lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the drawn       LVS fails
+                          pull-down of the drawn column               column
 ========================  ==========================================  =====================  =======================
 
 13. Not run

@@ -300,9 +300,13 @@ retention mode, which is not built yet, and stay open until it is.
        of this kind may have two cores, where CI must end within 120
        minutes.
      - The sense bench's offset search runs both latch states in one deck
-       that ends once every instance has settled, and the macro deck's
-       settings were searched for time points (Bazlow CPU time document).
-     - The CI run and its two-core run in the Bazlow CPU time document.
+       that ends once every instance has settled, the Makefile runs one
+       bench a core, and the macro deck's settings were searched for time
+       points, with none kept. The case stays open: the CI run of commit
+       b6b0ad2 on two cores took 93.7 minutes of wall time, within 120, but
+       181.6 minutes of user CPU, over 150, because the macro deck takes
+       about 25 % more time points on the poly wordline.
+     - The CI run on two cores in the Bazlow CPU time document.
    * - R18
      - On the poly wordline the far end of a read wordline stayed above
        VDD/10 long after SAE at ff, 125 C, 1.98 V.

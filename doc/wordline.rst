@@ -97,7 +97,8 @@ leak --corner tt``) serves both, and their figures come from runs on commit
 assignment on it, stop the read from a coarse and fine chain with a coarse
 lead to SAE, and keep the cell map and slowest-cell records in their own
 module" (macro at ss, controller timing at ff with typical and high
-resistance). The stop settings tried on the drawn poly are listed in the
+resistance), and the CI run of commit b6b0ad2 gave the same leak and macro
+figures. The stop settings tried on the drawn poly are listed in the
 Bazlow design failures document, section 26.
 
 A strap that joins the poly at group ends was not built. Every strap

@@ -71,9 +71,9 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification
 at each corner, the timing, the standby current at every corner at 125 C and
 25 C, active power, read SNM and sense margin, the cell map, the drawn
 column, the model and the planted faults. The table below gives the worst
-figure of each row over its corners in the CI run of commit a938c53 ("Add
-the model of errors and noise with its block simulations and bench, the c0
-reference fault, and the datasheet figure and table scripts"), with the same
+figure of each row over its corners in the CI run of commit b6b0ad2 ("Run
+one bench a core, at most three, and bring the datasheet's standby tables,
+plots, layout picture and open items to the poly wordline"), with the same
 tags as the datasheet: *extracted* rows simulate the drawn column's
 extraction (capacitance only) in every column of the array, with the
 controller and decoder as schematics; *schematic* rows the hand-written
@@ -84,36 +84,38 @@ cells; *model* rows the Python model against an extracted transistor read;
 |---|---|---|---|
 | macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | extracted |
 | fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
-| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 1.872 ns at ss (0.911 ns at ff) | extracted |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 3.752 ns at ss (1.728 ns at ff), stretch missed at ss | extracted |
 | low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.585 mW | extracted |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.573 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
 | snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
-| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 52.8 at fs | extracted |
-| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 63.2 at ff | extracted |
-| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.385 | extracted |
-| model_access_fast, model against transistor read access | at most 15 % | 1.40 % at fs | model |
-| model_access_low, model against transistor read access, 1.35 V | at most 15 % | 0.76 % at sf | model |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 26.1 at fs | extracted |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 71.1 at fs | extracted |
+| leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.246 | extracted |
+| model_access_fast, model against transistor read access | at most 15 % | 2.40 % at ff | model |
+| model_access_low, model against transistor read access, 1.35 V | at most 15 % | 0.97 % at fs | model |
 | column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
 | logic_bench, controller bench failures | 0 | 0 | gate level |
 | logic_reset, outputs unknown after reset | 0 | 0 | gate level |
 | flow_routing, route violations in the stock flow | 0 | 0 | routed |
-| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2.088 ns at slow | routed |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.358 ns at slow | routed |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns at fast | routed |
 
-Standby at tt, 1.8 V, 125 C is 52.5 nA for the hybrid array, 136.4 nA for
-the all-lvt array and 23.2 nA for the periphery (leak bench, extracted).
-`make assign` gives every cell configuration c1 (standard-Vt pull-downs, lvt
-access devices), and the drawn column is column 15 (Bazlow drawn column).
-`signoff run signoff/column.toml` passes DRC, LVS, extraction and
-column_pattern, and the four planted faults are caught. Active power misses
-the 0.54 mW aim of the design review (Bazlow design review, case R13). The
-CI run took 118.4 minutes of user CPU and 42.3 minutes of wall time on this
-machine, within the budget of 150, while a machine of this kind that ran the
-previous CI took 1.6 to 1.9 times as long on its macro runs (Bazlow CPU
-time). What was not run is listed in the datasheet, section 13. The rows
-that are not met or not built yet are listed in `signoff/pending`, which is
-empty.
+Standby at tt, 1.8 V, 125 C is 33.6 nA for the hybrid array, 136.4 nA for
+the all-lvt array and 23.6 nA for the periphery (leak bench, extracted).
+The wordline is the bit cell's poly, with a clamp at its far end, and `make
+assign` gives columns 0 to 12 configuration c3 and columns 13 to 15
+configuration c1; the drawn column is column 12 (Bazlow wordline, Bazlow
+drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
+extraction and column_pattern. Four of the five planted faults are caught;
+the c0 reference slip no longer moves the standby ratio past its limit on
+this map and stands in `signoff/pending`, so `signoff run
+signoff/bazlow.toml` ends SIGNOFF OPEN with every row met. The fast-mode
+access at ss misses the 3 ns stretch, and active power misses the 0.54 mW
+aim of the design review (Bazlow design review, cases R13 and R16). The CI
+run took 181.6 minutes of user CPU and 93.7 minutes of wall time pinned to
+two cores of this machine, over the budget of 150 minutes of CPU (Bazlow
+CPU time). What was not run is listed in the datasheet, section 13.
 
 ## 4. Use
 
@@ -158,15 +160,15 @@ Single benches are run one corner at a time:
 
 | Folder | Contents |
 |---|---|
-| `cells/` | hand-written SPICE blocks: half cell and bit cell c0 to c3, precharge, write driver, sense amplifier, row decoder |
+| `cells/` | hand-written SPICE blocks: half cell and bit cell c0 to c3, precharge, write driver, sense amplifier, row decoder, far-end wordline clamps |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `generated/` | cell map, column and array netlists and the slowest-cell record, written by `make assign` |
 | `netlist/` | macro top level |
 | `layout/` | the klayout.db script that draws the column and the bit cells |
 | `benches/` | plain ngspice decks run by signoff, and the controller's SystemVerilog benches (`benches/logic/`) |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
-| `bazlow/` | assignment search, deck generators, measurements, and the model (`model.py` its equations, `characterize.py` its block simulations) |
+| `bazlow/` | assignment search, records of the cell map and slowest cell (`records.py`), deck generators, measurements, and the model (`model.py` its equations, `characterize.py` its block simulations) |
 | `scripts/` | controller netlist writer and the layout picture |
 | `tests/` | unit tests, their cases and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | datasheet, design review, design failures, block figures and CPU times |
+| `doc/` | datasheet, design review, design failures, wordline, block figures and CPU times |
