@@ -170,9 +170,7 @@ def strobes_deck(setting, row, row_configs):
         lines.append(spice.hold("row%d_q" % column, "xrow%d.q" % column, high if bit else "0"))
         lines.append(spice.hold("row%d_qb" % column, "xrow%d.qb" % column, "0" if bit else high))
         previous = node
-    lines.append(netlist.clamp("wl_en", ["ws%d" % (COLUMNS - 1) if index == row else "wl%d" % index
-                                         for index in range(ROWS)], "vdd", "0"))
-    lines.append("cwl_en wl_en 0 %gf" % (COLUMNS * netlist.CONTROL_COLUMN_FF))
+    lines += netlist.selected_row_clamp(row, "ws%d" % (COLUMNS - 1))
     lines += ["", "* wire of the other wordlines"]
     for index in range(ROWS):
         if index != row:

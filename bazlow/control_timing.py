@@ -174,7 +174,7 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
             ]
             previous = node
 
-    lines.append(netlist.clamp("wl_en", netlist.far_ends().split(), "vdd", "0"))
+    lines.append(netlist.clamp("wl_en", netlist.far_ends(), "vdd", "0"))
 
     # Column loads
     for signal in ("wl_en", "pch_n", "wde", "sae"):

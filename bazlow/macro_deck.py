@@ -8,8 +8,6 @@ from pathlib import Path
 from bazlow import netlist, pattern, records, spice, timing
 from bazlow.netlist import COLUMNS
 
-GENERATED = spice.ROOT / "generated"
-
 LEAVES = ["bitcell_c0", "bitcell_c1", "bitcell_c2", "bitcell_c3",
           "halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
           "precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp"]

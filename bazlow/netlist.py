@@ -148,7 +148,7 @@ def array(name, column_names):
                              wire=column_names[index] != DRAWN)
             previous = node
     lines.append("* far-end clamps")
-    lines.append(clamp("WL_EN", far_ends().split(), "VDD", "VSS"))
+    lines.append(clamp("WL_EN", far_ends(), "VDD", "VSS"))
     lines.append("* control wire estimates")
     for signal in ("WL_EN", "PCH_N", "WDE", "SAE"):
         lines.append("c%s %s VSS %gf" % (signal.lower(), signal, COLUMNS * CONTROL_COLUMN_FF))
@@ -170,7 +170,18 @@ def clamp(enable, lines, supply, ground, name="xclamp"):
 
 def far_ends(prefix="wl"):
     """Wordline nodes past the last column, where the clamps sit."""
-    return " ".join("%s%d_%d" % (prefix, row, COLUMNS - 1) for row in range(ROWS))
+    return ["%s%d_%d" % (prefix, row, COLUMNS - 1) for row in range(ROWS)]
+
+
+def selected_row_clamp(row, far_end):
+    """Clamps and WL_EN wire of a bench that builds one row's wordline.
+
+    The selected row's clamp sits on its far-end node, and the other rows'
+    clamps on their lumped lines wl0 to wl15, which their drivers hold low.
+    """
+    lines = [far_end if index == row else "wl%d" % index for index in range(ROWS)]
+    return [clamp("wl_en", lines, "vdd", "0"),
+            "cwl_en wl_en 0 %gf" % (COLUMNS * CONTROL_COLUMN_FF)]
 
 
 def column_names(prefix, cell_map=None, drawn=None):

@@ -374,10 +374,7 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
             "cblb%d blb%d 0 %gf" % (index, index, bitline),
         ]
 
-    # Far-end clamp of the selected row; the others hold low lines
-    lines.append(netlist.clamp("wl_en", ["ws%d" % (COLUMNS - 1) if index == row else "wl%d" % index
-                                         for index in range(ROWS)], "vdd", "0"))
-    lines.append("cwl_en wl_en 0 %gf" % (COLUMNS * netlist.CONTROL_COLUMN_FF))
+    lines += netlist.selected_row_clamp(row, "ws%d" % (COLUMNS - 1))
 
     # Other wordlines stay low, so only their wire is kept
     lines += ["", "* wire of the unselected wordlines"]
