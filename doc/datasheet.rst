@@ -590,7 +590,8 @@ The following were not run, or are not met.
 
 - The fast-mode access at ss, -40 C, 1.62 V misses the 3 ns stretch of the
   row fast_access, while it meets the 5 ns limit, because the stop of the
-  read is set by the fast corners (Bazlow design failures, section 26).
+  read is set by the fast corners (Bazlow design failures, section 26). It
+  stands in ``signoff/pending``.
 - Active power stays above the 0.54 mW aim of the design review (case R13),
   because the read swings its bitline far beyond the 6-sigma split at every
   corner but fs (Bazlow design failures, section 27).

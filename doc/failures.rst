@@ -489,3 +489,18 @@ sources read 1.872 ns and the other 30 read 1.817 to 1.842 ns, while every
 read of the patched deck read 1.838 to 1.851 ns. Any setting that moves the
 time grid can therefore move the fast-mode access at ss by about 1 %
 without any change of the circuit's timing.
+
+29. Bench windows and runs on two cores
+=======================================
+
+On the poly wordline the assignment's delay decks found no 6-sigma split
+within their wordline window (0.8 ns in fast mode, 1.6 ns in low mode), and
+``make assign`` stopped, and the model bench's strobe deck ended before SAE
+at ss (3.0 ns and 7.0 ns after the edge). The windows are now 2.4 ns and
+4.8 ns in the delay decks and 5.0 ns and 11.0 ns in the strobe deck, and
+the sense bench's breakpoint grid runs past SAE and the kick of the longer
+stop chain at ss. A first CI run on two cores with three runs at once
+stretched the fast-mode macro runs at tt and ff to 1,204 s and 1,368 s,
+past 20 minutes, and was stopped. The Makefile now runs one bench a core,
+at most three, and the CI run of commit b6b0ad2 on two cores had its
+longest run at 953 s.
