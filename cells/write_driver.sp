@@ -47,7 +47,8 @@ xnft  tail WDE   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 p
 xprbl  BL  BLB head VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * same as the BL restore device
 xprblb BLB BL  head VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 1.26 um header, feeds one restore device at a time
-xphd   head wde_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* 1.26 um hvt header, feeds one restore device at a time. A standard-Vt one
+* leaks about 9 nA at 125 C into bitlines that retention holds at VCELL.
+xphd   head wde_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 .ends write_driver

@@ -26,7 +26,9 @@ module controller #(
     output logic        PCH_N,
     output logic        WL_EN,
     output logic        WDE,
-    output logic        SAE
+    output logic        SAE,
+    input  logic        RET,
+    output logic        SLEEP
 );
 
     if (FAST_STOP < 1 || LOW_STOP < 1 || LEAD < 1 || FAST_STOP > 8 || LOW_STOP > 8)
@@ -38,7 +40,7 @@ module controller #(
     logic                stop;
     logic                tap;
     logic                gate_n;
-    logic                ce_l, we_l, rst_l;
+    logic                ce_l, we_l, rst_l, ret_l;
     logic                enable, read, write;
     logic                hold_n;
     logic                pch, wde_n, sae_n;
@@ -87,6 +89,7 @@ module controller #(
 
     sky130_fd_sc_hd__dlxtn_1 ce_latch    (.D(CE),    .GATE_N(gate_n), .Q(ce_l));
     sky130_fd_sc_hd__dlxtn_1 we_latch    (.D(WE),    .GATE_N(gate_n), .Q(we_l));
+    sky130_fd_sc_hd__dlxtn_1 ret_latch   (.D(RET),   .GATE_N(gate_n), .Q(ret_l));
 
     // Reset asserts at once through RST_N and clears its own latch, so the
     // access stays off until a CLK rising edge finds RST_N high, even after a
@@ -99,7 +102,7 @@ module controller #(
     // Access decode
     // ------------------------------------------------------------------------
 
-    assign enable = ce_l & rst_l & RST_N;
+    assign enable = ce_l & rst_l & RST_N & ~ret_l;
     assign read   = enable & ~we_l;
     assign write  = enable & we_l;
 
@@ -120,5 +123,12 @@ module controller #(
 
     sky130_fd_sc_hd__nand3_2 sae_gate  (.A(CLK), .B(tap), .C(read), .Y(sae_n));
     sky130_fd_sc_hd__inv_8   sae_drive (.A(sae_n), .Y(SAE));
+
+    // ------------------------------------------------------------------------
+    // Retention
+    // ------------------------------------------------------------------------
+
+    // SLEEP turns the array's header off, so the keeper alone feeds VCELL.
+    sky130_fd_sc_hd__buf_4 sleep_drive (.A(ret_l), .X(SLEEP));
 
 endmodule

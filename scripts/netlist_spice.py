@@ -15,7 +15,7 @@ KIT_SPICE = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.re
              / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
 
 CONTROLLER_PORTS = ["CLK", "RST_N", "CE", "WE", "FAST", "A", "D", "A_L", "D_L",
-                    "PCH_N", "WL_EN", "WDE", "SAE"]
+                    "PCH_N", "WL_EN", "WDE", "SAE", "RET", "SLEEP"]
 
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANT = {"0": "VSS", "1": "VDD"}
