@@ -15,8 +15,7 @@ xcontrol CLK RST_N CE WE FAST A0 A1 A2 A3
 + pch_n wl_en wde sae RET sleep VDD VSS controller
 
 * array supply, header and retention keeper
-xheader sleep vcell VDD header
-xkeeper KEEP0 KEEP1 KEEP2 KEEP3 vcell VDD VSS keeper
+xsupply sleep KEEP0 KEEP1 KEEP2 KEEP3 vcell VDD VSS vcell_supply
 
 * row decoder
 xdecoder a_l0 a_l1 a_l2 a_l3 wl_en
