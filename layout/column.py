@@ -653,6 +653,9 @@ def periphery_cells(layout):
         box(cell, "li1", 1.515, 6.94, mirror(1.515), 7.11)
         licon(cell, 2.50, 6.345)
         licon(cell, 2.50, 6.685)
+        # The header's hvt implant joins the logic pfets' one below, because a gap
+        # between the two would be under 0.38 um.
+        box(cell, "hvtp", 1.77, 5.70, 3.23, 7.025)
         box(cell, "li1", 2.335, 6.26, 2.665, 6.77)
         mcon(cell, 2.50, 6.345)
         box(cell, "met1", 2.385, 4.79, 2.615, 6.49)
