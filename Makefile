@@ -18,9 +18,9 @@ export TMPDIR := /tmp
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BENCH_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
 
-.PHONY: all synth assign assign-update benches benches-update column-gds column-pex macro snm model model-report logic flow test check signoff clean
+.PHONY: all synth assign assign-update benches benches-update column-gds column-pex supply-gds macro snm model model-report logic flow test check signoff clean
 
-all: synth assign benches column-gds
+all: synth assign benches column-gds supply-gds
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -72,6 +72,14 @@ column-gds:
 # that holds it
 column-pex: column-gds
 	signoff extract signoff/column.toml slow_column
+
+# ------------------------------------------------------------------------------
+# Drawn array supply
+# ------------------------------------------------------------------------------
+
+# Header, keeper and the block of both, drawn into build/supply/
+supply-gds:
+	$(PYTHON_EXE) layout/column.py --block supply --out build/supply
 
 # ------------------------------------------------------------------------------
 # Single benches

@@ -1136,6 +1136,399 @@ def draw_column(layout, configs):
 
 
 # ------------------------------------------------------------------------------
+# Array supply
+# ------------------------------------------------------------------------------
+
+# Device sizes (um) and unit counts of cells/header.sp and cells/keeper.sp
+HEADER_W         = 4.00
+HEADER_L         = 0.15
+HEADER_FINGERS   = 16
+LEAK_W           = 0.42
+LEAK_L           = 0.15
+SWITCH_W         = 0.42
+SWITCH_L         = 0.15
+INVERTER_W       = 0.42
+INVERTER_L       = 0.15
+ALWAYS_ON_UNITS  = 4
+LEG_UNITS        = (1, 2, 4, 8)
+
+# Drawing rules and pitches
+LICON            = 0.17
+CONTACT_END      = 0.06
+GATE_SPACE       = 0.08
+STACK            = 0.34
+ISLAND_SPACE     = 0.30
+TRACK_PITCH      = 0.54
+# The middle contact of a keeper unit sits 0.125 from either gate, so that the
+# hvt switch and the standard-Vt leak unit are 0.42 apart (0.36 for hvtp.3
+# plus hvtp.4, and for Magic's spacing of pfet and hvt pfet).
+HVT_SPACE        = 0.125
+
+
+def leg_order(always_on=ALWAYS_ON_UNITS, legs=LEG_UNITS):
+    """Keeper legs along the row: 'a' for the always-on leg, else the KEEP bit."""
+    counts = {"a": always_on}
+    counts.update({str(bit): units for bit, units in enumerate(legs)})
+
+    # pairs spread evenly out from the centre, odd units in the middle
+    ranked = []
+    for rank, (leg, units) in enumerate(counts.items()):
+        pairs = units // 2
+        ranked += [((index + 0.5) / pairs, -units, rank, leg) for index in range(pairs)]
+    half = [leg for *_, leg in sorted(ranked)]
+    middle = [leg for leg, units in counts.items() if units % 2]
+    return half[::-1] + middle + half
+
+
+# ------------------------------------------------------------------------------
+# Supply primitives
+# ------------------------------------------------------------------------------
+
+def contact_column(cell, x, y1, y2):
+    """Licons up a diffusion column from y1 to y2 with li over them; their centres."""
+    count = max(1, int((y2 - y1 - 2 * CONTACT_END - LICON) / STACK + 1e-6) + 1)
+    start = (y1 + y2 - (count - 1) * STACK) / 2
+    centres = [start + index * STACK for index in range(count)]
+    for y in centres:
+        square(cell, "licon", x, y, LICON)
+    box(cell, "li1", x - 0.085, centres[0] - 0.165, x + 0.085, centres[-1] + 0.165)
+    return centres
+
+
+def mcon_column(cell, x, centres):
+    """Mcons on a contact column, 0.36 apart at least, with met1 over them."""
+    span = centres[-1] - centres[0]
+    count = int(span / 0.36 + 1e-6) + 1
+    step = int(span / max(count - 1, 1) / 0.005 + 1e-6) * 0.005
+    start = centres[0] + round((span - step * (count - 1)) / 0.01) * 0.005
+    for index in range(count):
+        square(cell, "mcon", x, start + index * step, 0.17)
+    box(cell, "met1", x - 0.115, centres[0] - 0.145, x + 0.115, centres[-1] + 0.145)
+
+
+def gate_contact(cell, x, y, metal=True, across=False):
+    """Poly contact with its li pad and, with metal, an mcon and met1 pad."""
+    ex, ey = (0.165, 0.135) if across else (0.135, 0.165)
+    square(cell, "licon", x, y, LICON)
+    box(cell, "poly", x - ex, y - ey, x + ex, y + ey)
+    square(cell, "npc", x, y, 0.37)
+    lx, ly = (0.165, 0.085) if across else (0.085, 0.165)
+    box(cell, "li1", x - lx, y - ly, x + lx, y + ly)
+    if metal:
+        square(cell, "mcon", x, y, 0.17)
+        box(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+
+def via_pads(cell, x, y):
+    """Via with its met1 pad and a met2 pad for a horizontal track."""
+    square(cell, "via", x, y, 0.15)
+    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def stub(cell, name, x, y1, y2):
+    box(cell, name, x - 0.13, y1, x + 0.13, y2)
+
+
+def track(cell, y, xs):
+    box(cell, "met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+
+
+def pin(cell, name, text, x1, y1, x2, y2):
+    label(cell, name, text, (x1 + x2) / 2, (y1 + y2) / 2, (x1, y1, x2, y2))
+
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+def draw_header(layout):
+    """One row of hvt fingers, VDD and VCELL contacts alternating, a dummy at each end."""
+    # Both end contacts are VDD only for an even finger count, so that the
+    # dummies beyond them are shorted.
+    if HEADER_FINGERS % 2:
+        raise SystemExit("layout/column.py: the header needs an even finger count")
+    cell = layout.create_cell("header")
+    pitch = HEADER_L + 2 * GATE_SPACE + LICON
+    left, bottom = 1.00, 1.30
+    top = bottom + HEADER_W
+    columns = [left + index * pitch for index in range(HEADER_FINGERS + 3)]
+    gates = [x + pitch / 2 for x in columns[:-1]]
+    first, last = columns[0] - 0.145, columns[-1] + 0.145
+
+    # diffusion, implants and well
+    tap = (last + 0.30, last + 0.72)
+    box(cell, "diff", first, bottom, last, top)
+    box(cell, "tap", tap[0], bottom, tap[1], top)
+    box(cell, "psdm", first - 0.125, bottom - 0.125, last + 0.125, top + 0.125)
+    box(cell, "nsdm", last + 0.125, bottom - 0.125, tap[1] + 0.125, top + 0.125)
+    box(cell, "hvtp", first - 0.18, bottom - 0.18, last + 0.18, top + 0.18)
+    box(cell, "nwell", first - 0.20, bottom - 0.20, tap[1] + 0.20, top + 0.20)
+    width = tap[1] + 0.20
+
+    # gates, SLEEP bar below the row
+    sleep_bar = (bottom - 0.50, bottom - 0.35)
+    sleep_x = first - 0.46
+    for x in gates[1:-1]:
+        box(cell, "poly", x - HEADER_L / 2, sleep_bar[0], x + HEADER_L / 2, top + 0.13)
+    box(cell, "poly", sleep_x, sleep_bar[0], gates[-2] + HEADER_L / 2, sleep_bar[1])
+    gate_contact(cell, sleep_x, sum(sleep_bar) / 2, across=True)
+    box(cell, "met1", sleep_x - 0.20, sleep_bar[0] - 0.08, sleep_x + 0.20, sleep_bar[1] + 0.08)
+
+    # dummies, gate tied to VDD through li between their two contacts
+    dummy_y = top + 0.40
+    for index in (0, len(gates) - 1):
+        x = gates[index]
+        box(cell, "poly", x - HEADER_L / 2, bottom - 0.13, x + HEADER_L / 2, dummy_y)
+        gate_contact(cell, x, dummy_y, metal=False)
+        box(cell, "li1", columns[index] - 0.085, top - 0.20, columns[index + 1] + 0.085,
+            dummy_y + 0.085)
+
+    # VDD up to the top bus, VCELL down to the bottom bus
+    vdd_bus = (top + 0.75, top + 1.05)
+    vcell_bus = (bottom - 1.10, bottom - 0.80)
+    for index, x in enumerate(columns):
+        centres = contact_column(cell, x, bottom, top)
+        mcon_column(cell, x, centres)
+        if index in (0, len(columns) - 1) or index % 2:
+            box(cell, "met1", x - 0.115, centres[0] - 0.145, x + 0.115, vdd_bus[1])
+        else:
+            box(cell, "met1", x - 0.115, vcell_bus[0], x + 0.115, centres[-1] + 0.145)
+    box(cell, "met1", columns[0] - 0.115, vdd_bus[0], width, vdd_bus[1])
+    box(cell, "met1", columns[2] - 0.115, vcell_bus[0], columns[-3] + 0.115, vcell_bus[1])
+
+    # well tap
+    tap_x = sum(tap) / 2
+    centres = contact_column(cell, tap_x, bottom, top)
+    mcon_column(cell, tap_x, centres)
+    box(cell, "met1", tap_x - 0.115, centres[0] - 0.145, tap_x + 0.115, vdd_bus[1])
+
+    ports = {
+        "SLEEP": (sleep_x - 0.20, sleep_bar[0] - 0.08, sleep_x + 0.20, sleep_bar[1] + 0.08),
+        "VCELL": (columns[2] - 0.115, vcell_bus[0], columns[-3] + 0.115, vcell_bus[1]),
+        "VDD":   (columns[0] - 0.115, vdd_bus[0], width, vdd_bus[1]),
+    }
+    for name, area in ports.items():
+        pin(cell, "met1", name, *area)
+    return cell, SimpleNamespace(ports=ports, width=width, vcell_bus=vcell_bus, vdd_bus=vdd_bus)
+
+
+# ------------------------------------------------------------------------------
+# Keeper
+# ------------------------------------------------------------------------------
+
+def draw_keeper(layout):
+    """Code inverters, gate tracks, then one row of keeper units under their own tracks."""
+    cell = layout.create_cell("keeper")
+    rail_x = 0.30
+    tap = (0.60, 1.15)
+
+    # --------------------------------------------------------------------------
+    # Code inverters
+    # --------------------------------------------------------------------------
+
+    # Two islands of two inverters, out | gate | supply | gate | out, nfets
+    # below and hvt pfets above, inputs under the nfets.
+    pitch = INVERTER_L + 2 * GATE_SPACE + LICON
+    island = 2 * pitch + LICON + 2 * CONTACT_END
+    n_bottom = 1.00
+    n_top = n_bottom + INVERTER_W
+    well_bottom = n_top + 0.40
+    p_bottom = well_bottom + 0.25
+    p_top = p_bottom + INVERTER_W
+    pin_y = n_bottom - 0.40
+    out_y = p_top + 0.35
+    starts = [1.45 + index * (island + ISLAND_SPACE) for index in range(2)]
+    inverters_end = starts[-1] + island
+
+    inverters = []
+    for start in starts:
+        contacts = [start + CONTACT_END + LICON / 2 + index * pitch for index in range(3)]
+        for y1, y2 in ((n_bottom, n_top), (p_bottom, p_top)):
+            box(cell, "diff", start, y1, start + island, y2)
+            for x in contacts:
+                centres = contact_column(cell, x, y1, y2)
+                if x == contacts[1]:
+                    mcon_column(cell, x, centres)
+        inverters += [(contacts[0] + pitch / 2, contacts[0]), (contacts[1] + pitch / 2, contacts[2])]
+
+    tracks = [p_top + 0.90 + index * TRACK_PITCH for index in range(5)]
+    gate_track_x = {0: [rail_x]}
+    for bit, (gate_x, out_x) in enumerate(inverters):
+        box(cell, "poly", gate_x - INVERTER_L / 2, pin_y, gate_x + INVERTER_L / 2, p_top + 0.13)
+        gate_contact(cell, gate_x, pin_y)
+        box(cell, "met1", gate_x - 0.13, pin_y - 0.20, gate_x + 0.13, pin_y + 0.20)
+        box(cell, "li1", out_x - 0.085, n_bottom + 0.05, out_x + 0.085, out_y + 0.10)
+        square(cell, "mcon", out_x, out_y, 0.17)
+        stub(cell, "met1", out_x, out_y - 0.16, tracks[bit + 1] + 0.16)
+        via_pads(cell, out_x, tracks[bit + 1])
+        gate_track_x[bit + 1] = [out_x]
+    for start in starts:
+        box(cell, "npc", start + 0.20, pin_y - 0.185, start + island - 0.20, pin_y + 0.185)
+
+    # taps, implants and straps
+    n_strap = (n_bottom + INVERTER_W / 2 - 0.145, n_bottom + INVERTER_W / 2 + 0.145)
+    p_strap = (p_bottom + INVERTER_W / 2 - 0.145, p_bottom + INVERTER_W / 2 + 0.145)
+    for (y1, y2), strap in (((n_bottom, n_top), n_strap), ((p_bottom, p_top), p_strap)):
+        box(cell, "tap", tap[0], y1, tap[1], y2)
+        mcon_column(cell, sum(tap) / 2, contact_column(cell, sum(tap) / 2, y1, y2))
+        box(cell, "met1", rail_x - 0.13, strap[0], inverters_end, strap[1])
+    split = starts[0] - 0.125
+    box(cell, "psdm", tap[0] - 0.125, n_bottom - 0.125, split, n_top + 0.125)
+    box(cell, "nsdm", split, n_bottom - 0.125, inverters_end + 0.125, n_top + 0.125)
+    box(cell, "nsdm", tap[0] - 0.125, p_bottom - 0.125, split, p_top + 0.125)
+    box(cell, "psdm", split, p_bottom - 0.125, inverters_end + 0.125, p_top + 0.125)
+    box(cell, "hvtp", starts[0] - 0.18, p_bottom - 0.18, inverters_end + 0.18, p_top + 0.18)
+
+    # VSS down from its gate track to the nfet strap
+    via_pads(cell, rail_x, sum(n_strap) / 2)
+    box(cell, "met2", rail_x - 0.13, sum(n_strap) / 2, rail_x + 0.13, tracks[0])
+
+    # --------------------------------------------------------------------------
+    # Keeper units
+    # --------------------------------------------------------------------------
+
+    # A unit is a select switch and a leak unit in series on one island, VDD
+    # on the left and VCELL on the right, the same way round in every unit.
+    bottom = tracks[-1] + 0.70
+    top = bottom + max(SWITCH_W, LEAK_W)
+    middle_top = bottom + min(SWITCH_W, LEAK_W)
+    bar = (top + 0.35, top + 0.50)
+    on_y = bar[1] + 0.30
+    on_tracks = [on_y + 0.65 + index * TRACK_PITCH for index in range(5)]
+    vcell_bus = (on_tracks[-1] + 0.50, on_tracks[-1] + 0.85)
+
+    left_x = CONTACT_END + LICON / 2
+    switch_x = left_x + LICON / 2 + GATE_SPACE + SWITCH_L / 2
+    middle_x = switch_x + SWITCH_L / 2 + HVT_SPACE + LICON / 2
+    leak_x = middle_x + LICON / 2 + HVT_SPACE + LEAK_L / 2
+    right_x = leak_x + LEAK_L / 2 + GATE_SPACE + LICON / 2
+    length = right_x + LICON / 2 + CONTACT_END
+    unit_pitch = length + ISLAND_SPACE
+
+    # Where the two widths differ, the step keeps 0.25 of the wider diffusion
+    # past its gate (poly.7).
+    if SWITCH_W > LEAK_W:
+        step_x = switch_x + SWITCH_L / 2 + 0.25
+    else:
+        step_x = leak_x - LEAK_L / 2 - 0.25
+
+    legs = [None] + leg_order() + [None]
+    row_start = inverters_end + 0.60
+    row_end = row_start + (len(legs) - 1) * unit_pitch + length
+    bar_x = row_end + 0.45
+    right = bar_x + 0.60
+    on_track_x = {}
+    strap = None
+    vcell_x = []
+    for index, leg in enumerate(legs):
+        x = row_start + index * unit_pitch
+        box(cell, "diff", x, bottom, x + step_x, bottom + SWITCH_W)
+        box(cell, "diff", x + step_x, bottom, x + length, bottom + LEAK_W)
+        box(cell, "hvtp", x + switch_x - SWITCH_L / 2 - 0.18, bottom - 0.18,
+            x + switch_x + SWITCH_L / 2 + 0.18, bottom + SWITCH_W + 0.18)
+        left = contact_column(cell, x + left_x, bottom, bottom + SWITCH_W)
+        middle = contact_column(cell, x + middle_x, bottom, middle_top)
+        drain = contact_column(cell, x + right_x, bottom, bottom + LEAK_W)
+        mcon_column(cell, x + left_x, left)
+        strap = (left[0] - 0.145, left[-1] + 0.145)
+        box(cell, "poly", x + leak_x - LEAK_L / 2, bottom - 0.13, x + leak_x + LEAK_L / 2, bar[1])
+
+        # dummies: every terminal at VDD
+        if leg is None:
+            box(cell, "poly", x + switch_x - SWITCH_L / 2, bottom - 0.13,
+                x + switch_x + SWITCH_L / 2, bar[1])
+            mcon_column(cell, x + middle_x, middle)
+            mcon_column(cell, x + right_x, drain)
+            continue
+
+        # switch gate down to its track
+        track_index = 0 if leg == "a" else int(leg) + 1
+        gate_y = bottom - 0.40
+        box(cell, "poly", x + switch_x - SWITCH_L / 2, gate_y,
+            x + switch_x + SWITCH_L / 2, bottom + SWITCH_W + 0.13)
+        gate_contact(cell, x + switch_x, gate_y)
+        stub(cell, "met1", x + switch_x, tracks[track_index] - 0.16, gate_y + 0.16)
+        via_pads(cell, x + switch_x, tracks[track_index])
+        gate_track_x[track_index].append(x + switch_x)
+
+        # leg node up to its track, drain up to the VCELL bus
+        for column_x, centres in ((middle_x, middle), (right_x, drain)):
+            box(cell, "li1", x + column_x - 0.085, centres[-1], x + column_x + 0.085, on_y + 0.10)
+            square(cell, "mcon", x + column_x, on_y, 0.17)
+        stub(cell, "met1", x + middle_x, on_y - 0.16, on_tracks[track_index] + 0.16)
+        via_pads(cell, x + middle_x, on_tracks[track_index])
+        on_track_x.setdefault(track_index, []).append(x + middle_x)
+        stub(cell, "met1", x + right_x, on_y - 0.16, vcell_bus[1])
+        vcell_x.append(x + right_x)
+
+    for index, xs in gate_track_x.items():
+        track(cell, tracks[index], xs)
+    for index, xs in on_track_x.items():
+        track(cell, on_tracks[index], xs)
+    box(cell, "met1", min(vcell_x) - 0.13, vcell_bus[0], max(vcell_x) + 0.13, vcell_bus[1])
+
+    # leak gates on one VDD bar
+    box(cell, "poly", row_start + switch_x - SWITCH_L / 2, bar[0], bar_x, bar[1])
+    gate_contact(cell, bar_x, sum(bar) / 2, across=True)
+    stub(cell, "met1", bar_x, strap[0], sum(bar) / 2 + 0.16)
+    box(cell, "met1", rail_x - 0.13, strap[0], right, strap[1])
+    box(cell, "psdm", row_start - 0.125, bottom - 0.125, row_end + 0.125, top + 0.125)
+
+    # Well tap under the whole row, because Magic's LU.3 wants every pfet within
+    # 15 um of one. Its li runs over the gate tracks to the VDD riser.
+    tap_strip = (bottom - 1.16, bottom - 0.75)
+    tap_y = sum(tap_strip) / 2
+    box(cell, "tap", row_start, tap_strip[0], row_end, tap_strip[1])
+    box(cell, "nsdm", row_start - 0.125, tap_strip[0] - 0.125, row_end + 0.125, tap_strip[1] + 0.125)
+    for index in range(len(legs)):
+        square(cell, "licon", row_start + index * unit_pitch + middle_x, tap_y, LICON)
+    box(cell, "li1", rail_x - 0.13, tap_y - 0.085, row_end - 0.10, tap_y + 0.085)
+    square(cell, "mcon", rail_x, tap_y, 0.17)
+
+    # VDD riser and one well from the inverter pfets to the units
+    stub(cell, "met1", rail_x, p_strap[0], strap[1])
+    box(cell, "nwell", tap[0] - 0.20, well_bottom, right, top + 0.20)
+
+    ports = {"VSS": (rail_x - 0.13, n_strap[0], starts[0] - 0.20, n_strap[1]),
+             "VDD": (rail_x - 0.13, p_strap[1] + 0.20, rail_x + 0.13, p_strap[1] + 0.60),
+             "VCELL": (min(vcell_x) - 0.13, vcell_bus[0], max(vcell_x) + 0.13, vcell_bus[1])}
+    for bit, (gate_x, _) in enumerate(inverters):
+        ports["KEEP%d" % bit] = (gate_x - 0.13, pin_y - 0.20, gate_x + 0.13, pin_y + 0.20)
+    for name, area in ports.items():
+        pin(cell, "met1", name, *area)
+    return cell, SimpleNamespace(ports=ports, width=right, vcell_bus=vcell_bus, strap=strap)
+
+
+# ------------------------------------------------------------------------------
+# Supply block
+# ------------------------------------------------------------------------------
+
+def draw_vcell_supply(layout):
+    """Header over the keeper, the two VCELL buses on one another, VDD up the right side."""
+    header, header_plan = draw_header(layout)
+    keeper, keeper_plan = draw_keeper(layout)
+    for cell in (header, keeper):
+        strip_labels(cell)
+    top = layout.create_cell("vcell_supply")
+
+    dx = keeper_plan.width - header_plan.width
+    dy = keeper_plan.vcell_bus[0] - header_plan.vcell_bus[0]
+    place(top, keeper, 0, 0)
+    place(top, header, dx, dy)
+
+    rail = (keeper_plan.width, keeper_plan.width + 0.40)
+    box(top, "met1", rail[0], keeper_plan.strap[0], rail[1], dy + header_plan.vdd_bus[1])
+
+    ports = dict(keeper_plan.ports)
+    x1, y1, x2, y2 = header_plan.ports["SLEEP"]
+    ports["SLEEP"] = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    for name, area in ports.items():
+        pin(top, "met1", name, *area)
+    return top, SimpleNamespace(ports=ports)
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
@@ -1148,11 +1541,20 @@ def only(cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="layout/column.py")
-    parser.add_argument("--out", default=str(ROOT / "build" / "column"))
+    parser.add_argument("--block", choices=("column", "supply"), default="column")
+    parser.add_argument("--out", default=None)
     parser.add_argument("--generated", default=str(ROOT / "generated"))
     args = parser.parse_args(argv)
-    out = Path(args.out)
+    out = Path(args.out or ROOT / "build" / args.block)
     out.mkdir(parents=True, exist_ok=True)
+
+    # supply cells, each alone with its own labels
+    if args.block == "supply":
+        for draw in (draw_header, draw_keeper, draw_vcell_supply):
+            layout = new_layout()
+            cell, _ = draw(layout)
+            layout.write(str(out / (cell.name + ".gds")), only(cell))
+        return 0
 
     # leaf cells alone, each with its own labels
     layout = new_layout()
