@@ -1310,7 +1310,8 @@ def draw_header(layout):
     }
     for name, area in ports.items():
         pin(cell, "met1", name, *area)
-    return cell, SimpleNamespace(ports=ports, width=width, vcell_bus=vcell_bus, vdd_bus=vdd_bus)
+    return cell, SimpleNamespace(ports=ports, vcell_bus=vcell_bus, well_left=first - 0.20,
+                                 vdd_column=(columns[0] - 0.115, columns[0] + 0.115))
 
 
 # ------------------------------------------------------------------------------
@@ -1505,24 +1506,33 @@ def draw_keeper(layout):
 # ------------------------------------------------------------------------------
 
 def draw_vcell_supply(layout):
-    """Header over the keeper, the two VCELL buses on one another, VDD up the right side."""
+    """Keeper and header side by side, VCELL buses in line."""
     header, header_plan = draw_header(layout)
     keeper, keeper_plan = draw_keeper(layout)
     for cell in (header, keeper):
         strip_labels(cell)
     top = layout.create_cell("vcell_supply")
 
-    dx = keeper_plan.width - header_plan.width
-    dy = keeper_plan.vcell_bus[0] - header_plan.vcell_bus[0]
+    # Header flipped, so that its VCELL bus comes to the top. The wells keep
+    # apart by the 1.27 um spacing, because how the two would merge depends on
+    # the device sizes.
+    dx = keeper_plan.width + 1.27 - header_plan.well_left
+    dy = keeper_plan.vcell_bus[1] + header_plan.vcell_bus[0]
     place(top, keeper, 0, 0)
-    place(top, header, dx, dy)
+    place(top, header, dx, dy, mirror_x=True)
 
-    rail = (keeper_plan.width, keeper_plan.width + 0.40)
-    box(top, "met1", rail[0], keeper_plan.strap[0], rail[1], dy + header_plan.vdd_bus[1])
+    def flipped(x1, y1, x2, y2):
+        return (x1 + dx, dy - y2, x2 + dx, dy - y1)
+
+    # VCELL along the top, VDD from the keeper's strap to the header's end contact
+    keeper_vcell = keeper_plan.ports["VCELL"]
+    header_vcell = flipped(*header_plan.ports["VCELL"])
+    box(top, "met1", keeper_vcell[2] - 0.10, keeper_vcell[1], header_vcell[0] + 0.10, keeper_vcell[3])
+    box(top, "met1", keeper_plan.width - 0.10, keeper_plan.strap[0],
+        dx + header_plan.vdd_column[1], keeper_plan.strap[1])
 
     ports = dict(keeper_plan.ports)
-    x1, y1, x2, y2 = header_plan.ports["SLEEP"]
-    ports["SLEEP"] = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    ports["SLEEP"] = flipped(*header_plan.ports["SLEEP"])
     for name, area in ports.items():
         pin(top, "met1", name, *area)
     return top, SimpleNamespace(ports=ports)

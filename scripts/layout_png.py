@@ -60,7 +60,8 @@ def main():
         picture = mpimg.imread(raw)
 
     dpi = 100
-    figure = plt.figure(figsize=(args.width / dpi * 1.6, args.height / dpi + 0.9), dpi=dpi)
+    # room for the caption beside a narrow picture
+    figure = plt.figure(figsize=(max(args.width, 384) / dpi, args.height / dpi + 0.9), dpi=dpi)
     axes = figure.add_axes([0.0, 0.9 / (args.height / dpi + 0.9), 1.0,
                             1.0 - 0.9 / (args.height / dpi + 0.9)])
     axes.imshow(picture)
