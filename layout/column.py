@@ -1420,7 +1420,6 @@ def draw_keeper(layout):
     bar_x = row_end + 0.45
     right = bar_x + 0.60
     on_track_x = {}
-    strap = None
     vcell_x = []
     for index, leg in enumerate(legs):
         x = row_start + index * unit_pitch
@@ -1432,7 +1431,6 @@ def draw_keeper(layout):
         middle = contact_column(cell, x + middle_x, bottom, middle_top)
         drain = contact_column(cell, x + right_x, bottom, bottom + LEAK_W)
         mcon_column(cell, x + left_x, left)
-        strap = (left[0] - 0.145, left[-1] + 0.145)
         box(cell, "poly", x + leak_x - LEAK_L / 2, bottom - 0.13, x + leak_x + LEAK_L / 2, bar[1])
 
         # dummies: every terminal at VDD
@@ -1463,6 +1461,7 @@ def draw_keeper(layout):
         stub(cell, "met1", x + right_x, on_y - 0.16, vcell_bus[1])
         vcell_x.append(x + right_x)
 
+    strap = (left[0] - 0.145, left[-1] + 0.145)
     for index, xs in gate_track_x.items():
         track(cell, tracks[index], xs)
     for index, xs in on_track_x.items():
