@@ -152,7 +152,7 @@ def strobes_deck(setting, row, row_configs):
         "xdrive_rst_n rst_n_src 0 0 vdd_bench vdd_bench rst_n   %s" % DRIVER,
         "xdrive_low   low_src   0 0 vdd_bench vdd_bench tie_low %s" % DRIVER,
         "",
-        "xcontrol clk rst_n rst_n tie_low %s %s %s %s %s pch_n wl_en wde sae vdd 0 controller" % (
+        "xcontrol clk rst_n rst_n tie_low %s %s %s %s %s pch_n wl_en wde sae tie_low sleep vdd 0 controller" % (
             tie(fast), " ".join(tie((row >> bit) & 1) for bit in range(4)),
             " ".join(["tie_low"] * 16),
             " ".join("a_l%d" % bit for bit in range(4)),
@@ -465,13 +465,13 @@ def periphery_deck(setting, temp, options, part):
     lines += ["", "vsupply supply 0 {vdd}", "vbench  vdd_bench 0 {vdd}"]
     if part == "logic":
         levels = {"clk": "0", "rst_n": "{vdd}", "ce": "0", "we": "0", "fast": "{vdd}"}
-        inputs = ["clk", "rst_n", "ce", "we", "fast"] + ["a%d" % bit for bit in range(4)] \
+        inputs = ["clk", "rst_n", "ce", "we", "fast", "ret"] + ["a%d" % bit for bit in range(4)] \
             + ["d%d" % bit for bit in range(16)]
         lines += [
             "xcontrol clk rst_n ce we fast %s %s" % (
                 " ".join("a%d" % bit for bit in range(4)),
                 " ".join("d%d" % bit for bit in range(16))),
-            "+ %s %s pch_n wl_en wde sae supply 0 controller" % (
+            "+ %s %s pch_n wl_en wde sae ret sleep supply 0 controller" % (
                 " ".join("a_l%d" % bit for bit in range(4)),
                 " ".join("d_l%d" % bit for bit in range(16))),
             "xdecoder a_l0 a_l1 a_l2 a_l3 wl_en %s supply 0 row_decoder" % netlist.wordlines("wl"),

@@ -21,7 +21,7 @@ CELL_MAP = spice.ROOT / "generated" / "cell_map.txt"
 DRIVER = "sky130_fd_sc_hd__buf_2"
 WAVES = "control.data"
 
-INPUTS = (["clk", "rst_n", "ce", "we", "fast"]
+INPUTS = (["clk", "rst_n", "ce", "we", "fast", "ret"]
           + ["a%d" % bit for bit in range(4)] + ["d%d" % bit for bit in range(16)])
 
 # ------------------------------------------------------------------------------
@@ -84,6 +84,7 @@ def levels():
     for kind, address, data in CYCLES:
         table["rst_n"].append(0 if kind == "reset" else 1)
         table["ce"].append(1)
+        table["ret"].append(0)
         table["we"].append(1 if kind == "write" else 0)
         for bit in range(4):
             table["a%d" % bit].append((address >> bit) & 1)
@@ -156,7 +157,7 @@ def deck(entry, fast, controller=CONTROLLER, cell_map=None):
         "",
         "vdd   vdd       0 {vdd}",
         "vdrv  vdd_bench 0 {vdd}",
-        "xcontrol clk rst_n ce we fast %s %s pch_n wl_en wde sae vdd 0 controller"
+        "xcontrol clk rst_n ce we fast %s %s pch_n wl_en wde sae ret sleep vdd 0 controller"
         % (buses, latched),
         "xdecoder a_l0 a_l1 a_l2 a_l3 wl_en %s vdd 0 row_decoder" % netlist.wordlines("wl"),
     ]

@@ -83,7 +83,7 @@ def deck():
         "* --------------------------------------------------------------------",
         "xcontrol clk rst_n ce we fast %s %s" % (
             " ".join("a%d" % bit for bit in range(4)), " ".join("d%d" % bit for bit in range(16))),
-        "+ %s %s pch_n wl_en wde sae vperi 0 controller" % (
+        "+ %s %s pch_n wl_en wde sae ret sleep vperi 0 controller" % (
             " ".join("a_l%d" % bit for bit in range(4)), data),
         "xdecoder %s wl_en %s vperi 0 row_decoder" % (
             " ".join("a_l%d" % bit for bit in range(4)), wordlines("wl")),

@@ -19,9 +19,10 @@ BITS = pattern.BITS
 # ------------------------------------------------------------------------------
 
 def load(path):
-    """Time, CLK, Q[15:0] and the macro supply current from a wrdata file."""
-    time, values = waves.load(path, BITS + 2)
-    return time, values[:, 0], values[:, 1:BITS + 1], values[:, BITS + 1]
+    """Time, CLK, Q[15:0], the macro supply current, SLEEP and VCELL from a wrdata file."""
+    time, values = waves.load(path, BITS + 4)
+    return (time, values[:, 0], values[:, 1:BITS + 1], values[:, BITS + 1],
+            values[:, BITS + 2], values[:, BITS + 3])
 
 
 # ------------------------------------------------------------------------------
@@ -36,7 +37,7 @@ def figures(time, clock, outputs, current, vdd, cycles, start_q):
         raise RunError("found %d rising clock edges, expected %d" % (len(edges), len(cycles)))
     bounds = list(edges) + [time[-1]]
 
-    errors = 0
+    wrong = [0] * len(cycles)
     access = []
     state = [(start_q >> bit) & 1 for bit in range(BITS)]
     events = [crossings(time, outputs[:, bit], half) for bit in range(BITS)]
@@ -48,15 +49,15 @@ def figures(time, clock, outputs, current, vdd, cycles, start_q):
             inside = (moments >= low) & (moments < high)
             count = int(numpy.count_nonzero(inside))
             if cycle.kind != "read":
-                errors += 1 if count else 0
+                wrong[index] += 1 if count else 0
                 continue
             expected = (cycle.data >> bit) & 1
             if count != 1 or expected == state[bit]:
-                errors += 1
+                wrong[index] += 1
                 state[bit] = 1 - state[bit] if count % 2 else state[bit]
                 continue
             if (senses[inside][0] > 0) != (expected == 1):
-                errors += 1
+                wrong[index] += 1
                 continue
             state[bit] = expected
             delay = moments[inside][0] - low
@@ -75,23 +76,54 @@ def figures(time, clock, outputs, current, vdd, cycles, start_q):
     if duration <= 0:
         raise RunError("no cycle of the power window was simulated")
 
-    result = {"errors": errors, "power_mw": energy / duration * 1e3}
+    retained = sum(wrong[index] for index in pattern.retained_reads(cycles))
+    result = {"errors": sum(wrong), "retention_errors": retained,
+              "power_mw": energy / duration * 1e3}
     if access:
         result["access_ns"] = max(access) * 1e9
     return result
+
+
+def retention(time, clock, sleep, vcell, vdd, cycles):
+    """Lowest VCELL while SLEEP is high, once the interval is found where it belongs.
+
+    SLEEP must rise and fall exactly once, both while CLK is stopped low
+    between the last cycle before retention and the cycle that resumes.
+    """
+    half = vdd / 2
+    when, sense = crossings(time, clock, half)
+    rises, falls = when[sense > 0], when[sense < 0]
+    resume = pattern.resume(cycles)
+    if len(rises) != len(cycles):
+        raise RunError("found %d rising clock edges, expected %d" % (len(rises), len(cycles)))
+    stopped = falls[(falls > rises[resume - 1]) & (falls < rises[resume])]
+    if len(stopped) != 1:
+        raise RunError("CLK does not fall exactly once before retention")
+    moments, senses = crossings(time, sleep, half)
+    if len(moments) != 2 or senses[0] < 0:
+        raise RunError("SLEEP crosses %d times, expected one rise and one fall" % len(moments))
+    enter, leave = moments
+    if enter < stopped[0] or leave > rises[resume]:
+        raise RunError("SLEEP is high from %.4g to %.4g s, outside the stopped clock "
+                       "from %.4g to %.4g s" % (enter, leave, stopped[0], rises[resume]))
+    inside = (time >= enter) & (time <= leave)
+    if not numpy.any(inside):
+        raise RunError("no samples while SLEEP is high")
+    return float(numpy.min(vcell[inside]))
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        time, clock, outputs, current = load(folder / "macro.data")
-        result = figures(time, clock, outputs, current, vdd,
-                         pattern.sequence(), pattern.reset_q())
+        time, clock, outputs, current, sleep, vcell = load(folder / "macro.data")
+        cycles = pattern.sequence()
+        result = figures(time, clock, outputs, current, vdd, cycles, pattern.reset_q())
+        result["retention_vcell_v"] = retention(time, clock, sleep, vcell, vdd, cycles)
     except (KeyError, ValueError, RunError) as error:
         print("macro_check: %s" % error, file=sys.stderr)
         return 1
-    for name in ("errors", "access_ns", "power_mw"):
+    for name in ("errors", "access_ns", "power_mw", "retention_errors", "retention_vcell_v"):
         if name in result:
             print("%s = %.6g" % (name, result[name]))
     return 0

@@ -89,6 +89,30 @@ def replay(cycles, rows=lambda address: [address]):
     return reads
 
 
+def resume(cycles):
+    """Index of the cycle that follows the retention interval: the first read.
+
+    The checkerboard is then in every word and none of it has been read yet.
+    """
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            return index
+    raise ValueError("the sequence has no read")
+
+
+def retained_reads(cycles):
+    """Indices of the reads after retention of words not written since."""
+    written = set()
+    reads = []
+    for index in range(resume(cycles), len(cycles)):
+        cycle = cycles[index]
+        if cycle.kind == "write":
+            written.add(cycle.address)
+        elif cycle.kind == "read" and cycle.address not in written:
+            reads.append(index)
+    return reads
+
+
 def reset_q():
     """The value the output latches start from: the inverse of the first read."""
     first = next(cycle for cycle in sequence() if cycle.kind == "read")

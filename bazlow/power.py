@@ -11,29 +11,73 @@ import numpy
 
 from bazlow import macro_check, macro_deck, pattern, spice, waves
 
-BLOCKS = [("controller", "vctl"), ("decoder", "vdec"), ("cells", "vcell"),
-          ("precharge", "vpre"), ("write drivers and sense amplifiers", "vcol")]
+TOP = spice.ROOT / "netlist" / "bazlow.sp"
 
-# Same nets as netlist/bazlow.sp, with each block on its own supply
-SPLIT_TOP = """
-.subckt bazlow_split CLK RST_N CE WE FAST A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ VCTL VDEC VCELL VPRE VCOL VSS
-xcontrol CLK RST_N CE WE FAST A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ a_l0 a_l1 a_l2 a_l3
-+ d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15
-+ pch_n wl_en wde sae VCTL VSS controller
-xdecoder a_l0 a_l1 a_l2 a_l3 wl_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDEC VSS row_decoder
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wl_en pch_n wde sae d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ VCELL VPRE VCOL VSS array
-.ends bazlow_split
-"""
+# The cells and the bitline precharge share VCELL behind the array header,
+# so they are one block. Its supply is not named vcell, which SPICE would
+# join to the node of that name inside the top.
+BLOCKS = [("controller", "vctl"), ("decoder", "vdec"),
+          ("cells and precharge, through the header", "varray"),
+          ("write drivers and sense amplifiers", "vcol")]
 
+# Supply of each instance of the macro top, by its subcircuit
+SUPPLIES = {"controller": "VCTL", "row_decoder": "VDEC", "vcell_supply": "VARRAY",
+            "array": "VCOL"}
+
+
+# ------------------------------------------------------------------------------
+# Split top
+# ------------------------------------------------------------------------------
+
+def statements(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def split_top(text):
+    """The macro top as bazlow_split, with each block's VDD on its own port."""
+    lines = statements(text)
+    try:
+        begin = next(index for index, line in enumerate(lines)
+                     if line.lower().startswith(".subckt bazlow "))
+        end = next(index for index in range(begin, len(lines))
+                   if lines[index].lower().startswith(".ends"))
+    except StopIteration:
+        raise ValueError("no subcircuit bazlow in the macro top")
+    ports = lines[begin].split()[2:]
+    if ports[-2:] != ["VDD", "VSS"]:
+        raise ValueError("the macro top does not end its ports with VDD VSS")
+    supplies = [name.upper() for _, name in BLOCKS]
+    nodes = {token.lower() for line in lines[begin:end + 1] for token in line.split()[1:]}
+    taken = [name for name in supplies if name.lower() in nodes]
+    if taken:
+        raise ValueError("block supply %s is a node of the macro top" % ", ".join(taken))
+    body = [" ".join([".subckt", "bazlow_split"] + ports[:-2] + supplies + ["VSS"])]
+    for line in lines[begin + 1:end]:
+        tokens = line.split()
+        if "VDD" not in tokens[1:-1]:
+            body.append(line)
+            continue
+        model = tokens[-1]
+        if model not in SUPPLIES:
+            raise ValueError("no block supply for %s (%s) of the macro top" % (tokens[0], model))
+        body.append(" ".join([tokens[0]] + [SUPPLIES[model] if token == "VDD" else token
+                                            for token in tokens[1:-1]] + [model]))
+    body.append(".ends bazlow_split")
+    return "\n".join(body) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
 
 def deck(column_netlist=None):
     """The macro deck, fast mode, with one supply a block."""
@@ -44,7 +88,7 @@ def deck(column_netlist=None):
     text = top.sub(lambda match: "xmacro %s %s 0 bazlow_split" % (
         match.group(1), " ".join(source + "_net" for _, source in BLOCKS)), text)
     supplies = "\n".join("%s %s_net 0 {vdd}" % (source, source) for _, source in BLOCKS)
-    text = text.replace("vmacro vdd_macro 0 {vdd}", supplies + "\n" + SPLIT_TOP)
+    text = text.replace("vmacro vdd_macro 0 {vdd}", supplies + "\n" + split_top(TOP.read_text()))
     text = text.replace(".param period", ".param fast = 1\n.param period", 1)
     text = text.replace(".include ", ".include %s/" % spice.ROOT)
     if column_netlist:

@@ -349,7 +349,7 @@ def deck(plan, fast, header, cells, buffers, devices=None, reads=READS, probes=(
     lines += [
         "",
         "* controller, address and mode held, WE and D low",
-        "xcontrol clk rst_n ce tie_low %s %s %s %s %s pch_n wl_en wde sae vdd 0 controller" % (
+        "xcontrol clk rst_n ce tie_low %s %s %s %s %s pch_n wl_en wde sae tie_low sleep vdd 0 controller" % (
             tie(fast), address, " ".join(["tie_low"] * 16),
             " ".join("a_l%d" % bit for bit in range(4)),
             " ".join("d_l%d" % bit for bit in range(16))),

@@ -46,6 +46,30 @@ class Sequence(unittest.TestCase):
     def test_good_decoder_reads_back(self):
         self.assertEqual(mismatches(lambda address: [address]), [])
 
+    def test_retention_follows_the_checkerboard(self):
+        resume = pattern.resume(self.cycles)
+        self.assertEqual(resume, 2 + pattern.WORDS)
+        written = [cycle for cycle in self.cycles[:resume] if cycle.kind == "write"]
+        self.assertEqual(sorted(cycle.address for cycle in written), list(range(16)))
+        self.assertEqual(self.cycles[resume].kind, "read")
+
+    def test_retained_reads_cover_every_word_once(self):
+        reads = pattern.retained_reads(self.cycles)
+        self.assertEqual(sorted(self.cycles[index].address for index in reads), list(range(16)))
+        for index in reads:
+            self.assertEqual(self.cycles[index].data, pattern.checker(self.cycles[index].address))
+
+    def test_retained_reads_stop_at_a_rewrite(self):
+        cycles = [pattern.Cycle("write", 0, 1), pattern.Cycle("write", 1, 2),
+                  pattern.Cycle("read", 0, 1), pattern.Cycle("write", 0, 5),
+                  pattern.Cycle("read", 0, 5), pattern.Cycle("read", 1, 2)]
+        self.assertEqual(pattern.resume(cycles), 2)
+        self.assertEqual(pattern.retained_reads(cycles), [2, 5])
+
+    def test_no_read_has_no_retention(self):
+        with self.assertRaises(ValueError):
+            pattern.resume([pattern.Cycle("write", 0, 1)])
+
 
 class DecoderFaults(unittest.TestCase):
 
