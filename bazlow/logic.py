@@ -144,6 +144,11 @@ def figure(text, name):
     return int(found[0])
 
 
+def summary(text):
+    """The bench's own summary lines, which start with '# '."""
+    return [line for line in text.splitlines() if line.startswith("# ")]
+
+
 def sdf_errors(text):
     return [line for line in text.splitlines() if line.startswith(("SDF ERROR", "SDF WARNING"))]
 
@@ -188,7 +193,7 @@ def simulate(top, sources, name, parameters, netlist, folder):
     errors = sdf_errors(output)
     if errors:
         raise BenchError("%s: %s" % (top, errors[0]))
-    return figure(output, name)
+    return figure(output, name), summary(output)
 
 
 def run(netlist, spice, folder):
@@ -201,14 +206,16 @@ def run(netlist, spice, folder):
     (folder / INCLUDE).write_text(annotate_text(stages))
 
     figures = {}
+    lines = []
     errors = []
     start = child_seconds()
     for top, sources, name, parameters in RUNS:
         try:
-            figures[name] = simulate(top, sources, name, parameters, netlist, folder)
+            figures[name], printed = simulate(top, sources, name, parameters, netlist, folder)
+            lines += printed
         except (BenchError, OSError) as error:
             errors.append("%s: %s" % (top, error))
-    return figures, errors, child_seconds() - start, len(stages)
+    return figures, lines, errors, child_seconds() - start, len(stages)
 
 
 def main(argv=None):
@@ -225,11 +232,14 @@ def main(argv=None):
     spice = args.spice or Path(os.environ.get("SIGNOFF_NETLIST") or SPICE)
 
     try:
-        figures, errors, seconds, stages = run(args.netlist.resolve(), spice, folder.resolve())
+        figures, lines, errors, seconds, stages = run(args.netlist.resolve(), spice,
+                                                      folder.resolve())
     except (BenchError, OSError) as error:
         print("logic: %s" % error, file=sys.stderr)
         return 1
     print("# %d delay stages at %g ns, Icarus CPU time %.1f s" % (stages, STAGE_NS, seconds))
+    for line in lines:
+        print(line)
     for _, _, name, _ in RUNS:
         if name in figures:
             print("%s = %d" % (name, figures[name]))

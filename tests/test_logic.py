@@ -80,6 +80,16 @@ class Output(unittest.TestCase):
         with self.assertRaises(logic.BenchError):
             logic.figure("failures = 0\nfailures = 0\n", "failures")
 
+    def test_summary(self):
+        lines = logic.summary((CASES / "logic_retention.log").read_text())
+        self.assertEqual(len(lines), 3)
+        self.assertEqual(lines[2], "# 64 accesses blocked by RET, 12 stopped periods, "
+                                   "74 accesses resumed")
+        self.assertEqual(logic.figure((CASES / "logic_retention.log").read_text(), "failures"), 2)
+
+    def test_no_summary(self):
+        self.assertEqual(logic.summary("failures = 0\n"), [])
+
     def test_sdf_error(self):
         text = "SDF ERROR: stage_delay.sdf:7: Unable to find stage in scope dut.\nfailures = 0\n"
         self.assertEqual(len(logic.sdf_errors(text)), 1)

@@ -22,7 +22,9 @@ module controller_model #(
     output logic        PCH_N,
     output logic        WL_EN,
     output logic        WDE,
-    output logic        SAE
+    output logic        SAE,
+    input  logic        RET,
+    output logic        SLEEP
 );
 
     logic stop  = 1'b0;
@@ -30,6 +32,7 @@ module controller_model #(
     logic open  = 1'b1;
     logic start = 1'b0;
     logic reading;
+    logic retained;
 
     // ------------------------------------------------------------------------
     // Taps
@@ -52,10 +55,10 @@ module controller_model #(
 
     // An access is decided at the rising edge from the pins. A reset asserted
     // during the access ends it, and the next access starts at the first
-    // rising edge with RST_N high.
+    // rising edge with RST_N high. RET high at the edge blocks the access.
     always @(posedge CLK) begin
         open    = 1'b0;
-        start   = RST_N && CE;
+        start   = RST_N && CE && !RET;
         reading = !WE;
     end
 
@@ -66,18 +69,20 @@ module controller_model #(
     always @(negedge tap) if (!CLK) open = 1'b1;
 
     // ------------------------------------------------------------------------
-    // Latched address and data
+    // Latched address, data and retention
     // ------------------------------------------------------------------------
 
     always @(posedge CLK) begin
-        A_L = A;
-        D_L = D;
+        A_L      = A;
+        D_L      = D;
+        retained = RET;
     end
 
-    always @(open or A or D) begin
+    always @(open or A or D or RET) begin
         if (open) begin
-            A_L = A;
-            D_L = D;
+            A_L      = A;
+            D_L      = D;
+            retained = RET;
         end
     end
 
@@ -89,5 +94,6 @@ module controller_model #(
     assign WL_EN = start && !(reading && stop);
     assign WDE   = start && !reading;
     assign SAE   = start && reading && tap;
+    assign SLEEP = retained;
 
 endmodule

@@ -19,7 +19,7 @@ module controller_reset;
     localparam int  HELD      = 2;     // cycles with RST_N low
     localparam int  AFTER     = 8;     // cycles checked after release
     localparam int  COPIES    = 4;
-    localparam int  BITS      = 24;
+    localparam int  BITS      = 25;
 
     // ------------------------------------------------------------------------
     // Designs
@@ -31,6 +31,7 @@ module controller_reset;
     logic        WE;
     logic [3:0]  A;
     logic [15:0] D;
+    logic        RET;
     wire         CLK_N = ~CLK;
 
     wire [COPIES*BITS-1:0] outputs;
@@ -40,15 +41,16 @@ module controller_reset;
     for (number = 0; number < COPIES; number++) begin : copies
         wire [3:0]  A_L;
         wire [15:0] D_L;
-        wire        PCH_N, WL_EN, WDE, SAE;
+        wire        PCH_N, WL_EN, WDE, SAE, SLEEP;
 
         controller dut (
             .CLK(number < 2 ? CLK : CLK_N), .RST_N(RST_N), .CE(CE), .WE(WE),
             .FAST(number % 2 == 1), .A(A), .D(D),
-            .A_L(A_L), .D_L(D_L), .PCH_N(PCH_N), .WL_EN(WL_EN), .WDE(WDE), .SAE(SAE)
+            .A_L(A_L), .D_L(D_L), .PCH_N(PCH_N), .WL_EN(WL_EN), .WDE(WDE), .SAE(SAE),
+            .RET(RET), .SLEEP(SLEEP)
         );
 
-        assign outputs[number*BITS +: BITS] = {A_L, D_L, PCH_N, WL_EN, WDE, SAE};
+        assign outputs[number*BITS +: BITS] = {SLEEP, A_L, D_L, PCH_N, WL_EN, WDE, SAE};
 
         initial begin
             `CONTROLLER_DELAYS(dut)
@@ -106,6 +108,7 @@ module controller_reset;
         WE    = 1'b0;
         A     = 4'h9;
         D     = 16'hc3a5;
+        RET   = 1'b0;
         #(0.001);
         strobes_known = 1'b1;
         for (int cycle = 0; cycle < HELD + AFTER; cycle++) begin
@@ -118,6 +121,7 @@ module controller_reset;
             WE = $random(seed);
             A  = $random(seed);
             D  = $random(seed);
+            RET = ($random(seed) & 3) == 0;
             #(1.0);
             CLK = 1'b1;
             #(HIGH_NS);
