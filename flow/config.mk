@@ -49,7 +49,10 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 # kept latches, so it is pointed at FAST, a net of one sink, which it skips.
 export CTS_ARGS = -clk_nets FAST
 
-export HOLD_SLACK_MARGIN      = 0.1
+# The global-route estimate of RST_N to reset_latch/RESET_B reads 0.069 ns of
+# hold slack, and repair_timing cannot buffer in front of a kept latch
+# (RSZ-3009), so the repair margin is 0.05 ns. The routed slack is 0.116 ns.
+export HOLD_SLACK_MARGIN      = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
