@@ -25,7 +25,7 @@ module controller_bench;
     localparam real SAMPLE_NS = 0.025;
     localparam real OFFSET_NS = 0.012;
     localparam real CLOSE_NS  = 0.005;  // cycle closes this long before CLK rises
-    localparam real RESTORE_NS = 0.3;   // RET is set back this long after CLK falls
+    localparam real RET_NS    = 0.3;    // RET is set back this long after CLK falls
     localparam int  SIGNALS   = 7;
     localparam int  STROBES   = 5;      // PCH_N, WL_EN, WDE, SAE and SLEEP
     localparam int  REPORTS   = 20;
@@ -252,9 +252,9 @@ module controller_bench;
                 RET = ~RET;
                 #(HIGH_NS - HOLD_NS);
                 CLK = 1'b0;
-                #(RESTORE_NS);
+                #(RET_NS);
                 RET = retain;
-                #(PERIOD_NS - HIGH_NS - LEAD_NS - RESTORE_NS);
+                #(PERIOD_NS - HIGH_NS - LEAD_NS - RET_NS);
             end
             begin
                 if (assert_at >= 0.0) begin
