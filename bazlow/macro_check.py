@@ -87,8 +87,10 @@ def figures(time, clock, outputs, current, vdd, cycles, start_q):
 def retention(time, clock, sleep, vcell, vdd, cycles):
     """Lowest VCELL while SLEEP is high, once the interval is found where it belongs.
 
-    SLEEP must rise and fall exactly once, both while CLK is stopped low
-    between the last cycle before retention and the cycle that resumes.
+    From the first clock edge on, SLEEP must rise and fall exactly once, both
+    while CLK is stopped low between the last cycle before retention and the
+    cycle that resumes. Before that edge the RET latch is still settling from
+    the run's start and SLEEP may pulse.
     """
     half = vdd / 2
     when, sense = crossings(time, clock, half)
@@ -100,6 +102,10 @@ def retention(time, clock, sleep, vcell, vdd, cycles):
     if len(stopped) != 1:
         raise RunError("CLK does not fall exactly once before retention")
     moments, senses = crossings(time, sleep, half)
+    running = moments > rises[0]
+    moments, senses = moments[running], senses[running]
+    if numpy.interp(rises[0], time, sleep) > half:
+        raise RunError("SLEEP is high at the first clock edge")
     if len(moments) != 2 or senses[0] < 0:
         raise RunError("SLEEP crosses %d times, expected one rise and one fall" % len(moments))
     enter, leave = moments

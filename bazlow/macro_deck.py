@@ -192,7 +192,10 @@ def deck():
     lines += ["", "* --------------------------------------------------------------------",
               "* Initial state", "* --------------------------------------------------------------------",
               "* Cells hold the inverse checkerboard, so that the first pass flips each",
-              "* of them, and the output latches hold the inverse of the first read."]
+              "* of them, and the output latches hold the inverse of the first read.",
+              "* VCELL starts at VDD, as the header holds it, so that the cells keep",
+              "* their levels while the controller settles.",
+              ".ic v(xmacro.vcell)={vdd}"]
     drawn = records.drawn_columns()
     inverse = lambda row: pattern.checker(row) ^ pattern.MASK
     for row, column, net, node, level in netlist.stored("xmacro.xarray", inverse, drawn):

@@ -161,6 +161,20 @@ class Retention(unittest.TestCase):
         with self.assertRaises(waves.RunError):
             retention(leave=GAP + 1.2)
 
+    def test_pulse_while_settling(self):
+        time, clock, _, _ = waveforms()
+        sleep, vcell = retention_waves(time)
+        sleep[time < 0.2 * PERIOD] = VDD
+        self.assertAlmostEqual(macro_check.retention(time, clock, sleep, vcell, VDD,
+                                                     pattern.sequence()), HELD)
+
+    def test_high_at_the_first_edge(self):
+        time, clock, _, _ = waveforms()
+        sleep, vcell = retention_waves(time)
+        sleep[time < edge_at(0) + 0.1 * PERIOD] = VDD
+        with self.assertRaises(waves.RunError):
+            macro_check.retention(time, clock, sleep, vcell, VDD, pattern.sequence())
+
     def test_no_gap_in_the_clock(self):
         time, clock, _, _ = waveforms(gap=0)
         sleep, vcell = retention_waves(time)
