@@ -28,6 +28,13 @@ BITLINE_FOOT_FF    = 3.0
 # Control lines across the array, about 3 um of metal a column
 CONTROL_COLUMN_FF  = 0.5
 
+# VCELL rail, one column pitch of metal a cell, and the route to the supply block
+VCELL_CELL_FF      = 0.5
+VCELL_ROUTE_FF     = 20.0
+
+# Keeper code in retention, KEEP3 to KEEP0
+DEFAULT_KEEP       = 0b0001
+
 
 # ------------------------------------------------------------------------------
 # Cell map

@@ -19,17 +19,17 @@ xni3 keep_n3 KEEP3 VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as
 * off, so a deselected leg is cut by its hvt switch, two off devices in series.
 
 * always-on leg, never cut, so KEEP = 0000 is the weakest keeper
-xsa  on_a   VSS     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla  VCELL  VDD     on_a VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsa  on_a   VSS     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xla  VCELL  VDD     on_a VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * binary legs of 1, 2, 4 and 8 units
 xs0  on_0   keep_n0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl0  VCELL  VDD     on_0 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl0  VCELL  VDD     on_0 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1  on_1   keep_n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1  VCELL  VDD     on_1 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl1  VCELL  VDD     on_1 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2  on_2   keep_n2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2  VCELL  VDD     on_2 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl2  VCELL  VDD     on_2 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs3  on_3   keep_n3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3  VCELL  VDD     on_3 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xl3  VCELL  VDD     on_3 VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends keeper
