@@ -361,7 +361,7 @@ def snm_deck(models, includes, groups, samples=SAMPLES, seed=SEED):
         ]
         for index in range(samples):
             for side in ("a", "b"):
-                node = "%s_%s%d" % (side, name, index)
+                node = "%s_%s_%d" % (side, name, index)
                 lines.append("x%s in_%s %s bl_%s 0 sup_%s 0 halfcell_%s"
                              % (node, name, node, name, name, config))
                 saved.append(node)
@@ -390,8 +390,8 @@ def hold_snm(path, groups, samples=SAMPLES):
         sweep = [supply * value for value in share]
         values = []
         for index in range(samples):
-            curve_a = (sweep, snm.column(data, "v(a_%s%d)" % (name, index), path))
-            curve_b = (sweep, snm.column(data, "v(b_%s%d)" % (name, index), path))
+            curve_a = (sweep, snm.column(data, "v(a_%s_%d)" % (name, index), path))
+            curve_b = (sweep, snm.column(data, "v(b_%s_%d)" % (name, index), path))
             # A half cell that no longer swings, or curves that form no eye,
             # hold nothing, so the sample counts as zero margin
             try:
