@@ -522,6 +522,43 @@ def periphery(setting, temps):
 
 
 # ------------------------------------------------------------------------------
+# Retention keeper
+# ------------------------------------------------------------------------------
+
+# VCELL held near its retention level at tt, 125 C; the keeper's current is
+# flat there, so the level is not critical
+RETENTION_VCELL = 0.3
+
+
+def keeper_deck(setting, temp, options, code=netlist.DEFAULT_KEEP):
+    bits = format(code, "04b")
+    lines = ["Bazlow model keeper current, %g C" % temp, header_text(setting, temp=temp),
+             ".include %s" % Path(setting.cells).resolve(), "",
+             "vdd    vdd    0 {vdd}",
+             "vsleep sleep  0 {vdd}",
+             "vcell  vcell  0 %g" % RETENTION_VCELL]
+    lines += ["vkeep%d keep%d 0 %s" % (bit, bit, "{vdd}" if bits[3 - bit] == "1" else "0")
+              for bit in range(4)]
+    lines.append("xsupply sleep keep0 keep1 keep2 keep3 vcell vdd 0 vcell_supply")
+    control = [".control", "set num_threads=1"]
+    for index, option in enumerate(options):
+        control += [option, "op", "let supply = -i(vdd)", 'echo "keeper_%d = $&supply"' % index]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def keeper(setting, temps):
+    """{temperature: A} of the array supply block in retention at the default code."""
+    table = {}
+    for temp in temps:
+        folder = Path(setting.folder) / ("keeper_%gC" % temp)
+        record, gmins = low_gmin_run(lambda options: keeper_deck(setting, temp, options),
+                                     folder, "keeper")
+        table[temp] = settled(record, "keeper", gmins, "keeper at %g C" % temp)
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Mismatch: sense amplifier offset and read SNM
 # ------------------------------------------------------------------------------
 
@@ -583,5 +620,6 @@ def parameters(setting, row, row_configs, temps=(125, 25), snm_configs=CONFIGS,
         leakage=leakage(setting, temps) if temps else None,
         snm=snm_spread(setting, snm_configs) if snm_configs else None,
         periphery=periphery(setting, temps) if with_periphery and temps else None,
+        keeper=keeper(setting, temps) if with_periphery and temps else None,
     )
     return result, timing_found

@@ -58,6 +58,7 @@ class Parameters:
     leakage: dict = None          # temperature: {configuration: standby current of a cell}
     snm: dict = None              # configuration: (mean, sigma) of read SNM
     periphery: dict = None        # temperature: (controller and decoder, one column's own)
+    keeper: dict = None           # temperature: supply block current in retention, default code
 
     def __post_init__(self):
         for name in ("vdd", "wordline_rise", "wordline_fall", "rise_slew", "fall_slew",
@@ -411,6 +412,34 @@ def periphery_leakage(parameters):
         raise ModelError("no periphery leakage parameters")
     return {temp: logic + COLUMNS * column
             for temp, (logic, column) in sorted(parameters.periphery.items())}
+
+
+# ------------------------------------------------------------------------------
+# Retention leakage
+# ------------------------------------------------------------------------------
+
+def retention_table(parameters, cell_map):
+    """{temperature: (retention current, standby current, ratio)} of the array.
+
+    I_retention = I_keeper(code)
+    ratio       = I_retention / I_array
+
+    In retention VCELL settles where the array draws what the keeper gives.
+    A leak unit's subthreshold current hardly changes with VCELL once VDD -
+    VCELL exceeds a few thermal voltages, so the keeper's current at the
+    default code, header off, is the array's retention current.
+    """
+    if not parameters.keeper:
+        raise ModelError("no keeper parameters")
+    if not parameters.leakage:
+        raise ModelError("no leakage parameters")
+    table = {}
+    for temp, current in sorted(parameters.keeper.items()):
+        if temp not in parameters.leakage:
+            raise ModelError("no cell leakage at %g C for the retention ratio" % temp)
+        standby = array_leakage(parameters.leakage[temp], cell_map)
+        table[temp] = (current, standby, current / standby)
+    return table
 
 
 # ------------------------------------------------------------------------------

@@ -9,14 +9,15 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from bazlow import characterize, model, records, spice
-from bazlow.netlist import COLUMNS, CONFIGS
+from bazlow.netlist import COLUMNS, CONFIGS, DEFAULT_KEEP
 
 GENERATED = spice.ROOT / "generated"
 CONTROLLER = spice.ROOT / "build" / "synth" / "controller.sp"
 EXTRACTED = spice.ROOT / "build" / "extracted" / "slow_column.spice"
 LEAVES = (["halfcell_%s" % config for config in CONFIGS]
           + ["bitcell_%s" % config for config in CONFIGS]
-          + ["precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp"])
+          + ["precharge", "write_driver", "sense_amp", "row_decoder", "wordline_clamp",
+             "header", "keeper", "vcell_supply"])
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = {"fast": 1, "low": 0}
@@ -83,6 +84,7 @@ def evaluate(job):
     recorded = model.read(parameters, cell_map, record.row, record.column)
     slowest = model.slowest(results)
     leakage = model.leakage_table(parameters, cell_map)
+    retention = model.retention_table(parameters, cell_map)
     return {
         "corner": corner, "mode": mode, "vdd": chosen.vdd, "temp": chosen.temp,
         "sense_enable_ns": 1e9 * parameters.sense_enable,
@@ -107,6 +109,9 @@ def evaluate(job):
                                    "cells": {config: 1e9 * parameters.leakage[temp][config]
                                              for config in CONFIGS}}
                        for temp, (hybrid, lvt, ratio) in leakage.items()},
+        "retention_na": {"%g" % temp: {"retention": 1e9 * current, "standby": 1e9 * standby,
+                                       "ratio": ratio}
+                         for temp, (current, standby, ratio) in retention.items()},
         "snm_mv": {config: {"mean": 1e3 * mean, "sigma": 1e3 * sigma,
                             "bound": 1e3 * model.snm_bound(mean, sigma)}
                    for config, (mean, sigma) in parameters.snm.items()},
@@ -168,6 +173,18 @@ def leakage_rows(results):
                  heads, rows)
 
 
+def retention_rows(results):
+    rows = []
+    for item in results:
+        for temp, entry in sorted(item["retention_na"].items(), key=lambda pair: -float(pair[0])):
+            rows.append([item["corner"], item["mode"], "%.2f" % item["vdd"], temp,
+                         "%.3f" % entry["retention"], "%.3f" % entry["standby"],
+                         "%.3f" % entry["ratio"]])
+    heads = ["Corner", "Mode", "VDD", "Temp", "Retention (nA)", "Standby (nA)", "Ratio"]
+    return table("Array current in retention at keeper code %s, the keeper's current"
+                 % format(DEFAULT_KEEP, "04b"), heads, rows)
+
+
 def snm_rows(results):
     rows = []
     for item in results:
@@ -195,7 +212,8 @@ def delay_rows(results):
 
 def report(results, title):
     lines = [title, ""]
-    lines += access_table(results) + delay_rows(results) + leakage_rows(results) + snm_rows(results)
+    lines += access_table(results) + delay_rows(results) + leakage_rows(results) + retention_rows(results) \
+        + snm_rows(results)
     return "\n".join(lines)
 
 

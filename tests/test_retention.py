@@ -7,7 +7,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from bazlow import retention, snm, spice
+from bazlow import model, retention, snm, spice
+from bazlow.netlist import COLUMNS, ROWS
 
 CASES = Path(__file__).resolve().parent / "cases"
 OP_LOG = CASES / "retention_op.log"
@@ -129,6 +130,28 @@ class Report(unittest.TestCase):
         self.assertIn("hold_c1_zero_mv", figures)
         least = min(spread.minus_3sigma for spread in spreads.values())
         self.assertAlmostEqual(figures["hold_mv"], 1e3 * least, places=1)
+
+
+class Model(unittest.TestCase):
+
+    def test_ratio_is_keeper_over_array_standby(self):
+        cells = {"c0": 4e-10, "c1": 2e-10, "c2": 3e-10, "c3": 1e-10}
+        cell_map = [["c3"] * COLUMNS for _ in range(ROWS)]
+
+        class Stand:
+            keeper = {125: 12.8e-9}
+            leakage = {125: cells}
+        table = model.retention_table(Stand, cell_map)
+        current, standby, ratio = table[125]
+        self.assertAlmostEqual(standby, 256 * 1e-10)
+        self.assertAlmostEqual(ratio, 0.5)
+
+    def test_missing_temperature_is_an_error(self):
+        class Stand:
+            keeper = {25: 1e-11}
+            leakage = {125: {"c3": 1e-10}}
+        with self.assertRaises(model.ModelError):
+            model.retention_table(Stand, [["c3"] * COLUMNS for _ in range(ROWS)])
 
 
 class Library(unittest.TestCase):
