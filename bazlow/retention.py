@@ -147,23 +147,20 @@ def columns():
 
 
 def array_lines(vcell="vcell", vdd="vdd"):
-    """One column per configuration, its VCELL and VDD currents mirrored count times.
+    """One column per configuration, its VCELL and VDD currents mirrored into the supplies.
 
-    Each column takes its supplies from copies of VCELL and VDD. A CCCS draws
-    count times the column's current, static and capacitive, from the real
-    nodes, so the supplies see the whole array.
+    Each column draws its own current through a meter, and a CCCS draws the
+    other columns' share, static and capacitive, from the same node.
     """
     grounded = " ".join(["0"] * ROWS)
     lines = []
     for config, count in ARRAY:
         lines += [
             "* %d columns of %s" % (count, config),
-            "ecell_%s cell_%s_copy 0 %s 0 1" % (config, config, vcell),
-            "vcell_%s cell_%s_copy cell_%s 0" % (config, config, config),
-            "fcell_%s %s 0 vcell_%s %d" % (config, vcell, config, count),
-            "eperi_%s peri_%s_copy 0 %s 0 1" % (config, config, vdd),
-            "vperi_%s peri_%s_copy peri_%s 0" % (config, config, config),
-            "fperi_%s %s 0 vperi_%s %d" % (config, vdd, config, count),
+            "vcell_%s %s cell_%s 0" % (config, vcell, config),
+            "fcell_%s %s 0 vcell_%s %d" % (config, vcell, config, count - 1),
+            "vperi_%s %s peri_%s 0" % (config, vdd, config),
+            "fperi_%s %s 0 vperi_%s %d" % (config, vdd, config, count - 1),
             "x%s %s pch_n wde sae d q_%s cell_%s cell_%s peri_%s 0 %s"
             % (config, grounded, config, config, config, config, column_name(config)),
         ]
@@ -256,7 +253,7 @@ def supply_lines(code, sleep):
 # Operating point deck
 # ------------------------------------------------------------------------------
 
-def op_deck(models, includes, vdd, codes, gmins=GMINS, standby=True):
+def op_deck(models, includes, vdd, codes, gmins=GMINS, standby=True, abstol=None):
     """Retention operating points at each code and gmin, then the standby point."""
     lines = [
         "Bazlow retention operating points",
@@ -273,7 +270,7 @@ def op_deck(models, includes, vdd, codes, gmins=GMINS, standby=True):
         runs.append((codes[0], gmins[0], False))
     for code, gmin, sleep in runs:
         bits = code_bits(code)
-        lines.append("option gmin=%g abstol=%g" % (gmin, gmin))
+        lines.append("option gmin=%g abstol=%g" % (gmin, gmin if abstol is None else abstol))
         lines += ["alter vkeep%d dc=%g" % (bit, vdd if bits[3 - bit] == "1" else 0)
                   for bit in range(4)]
         lines.append("alter vsleep dc=%g" % (vdd if sleep else 0))
