@@ -18,7 +18,12 @@ xni3 keep_n3 KEEP3 VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as
 * at VDD, whose subthreshold current feeds VCELL; it cannot be turned further
 * off, so a deselected leg is cut by its hvt switch, two off devices in series.
 
-* always-on leg, never cut, so KEEP = 0000 is the weakest keeper
+* L 0.18 makes a unit of about 0.67 nA at tt, 1.8 V, 125 C, a third of a
+* minimum-length one, so that one code step moves VCELL by about 35 mV near
+* 0.3 V, where the array's current hardly changes with VCELL
+
+* always-on leg, never cut, so KEEP = 0000 is the weakest keeper; 21 units
+* hold VCELL at about 0.26 V at tt, 125 C
 xsa  on_a   VSS     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xla  VCELL  VDD     on_a VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
