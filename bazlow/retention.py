@@ -512,6 +512,7 @@ def measure(entry, folder, includes, header_path=None, code=DEFAULT_KEEP, seed=S
     result["vcell"] = {c: points[tag(c, GMINS[0])]["vcell"] for c in codes}
     result["shift"] = {c: gmin_shift(points, c) for c in codes}
     result["margin"] = min(points[tag(c, gmin)]["guard_margin"] for c in codes for gmin in GMINS)
+    result["held"] = min(points[tag(code, gmin)]["guard_margin"] for gmin in GMINS) > 0
 
     # leakage
     retention = points[tag(code, GMINS[0])]
@@ -545,11 +546,19 @@ def report_lines(result):
                         ("vcell_shift_mv", max(result["shift"].values())),
                         ("guard_margin_mv", result["margin"])):
         lines.append("%s = %.2f" % (name, 1e3 * value))
+    # Where a guard conducts at the default code, the cells do not hold by
+    # themselves and the guards carry part of the current, so the leakage
+    # figures are left out and their rows fail as not measured
+    if result.get("held", True):
+        lines += [
+            "retention_na = %.4g" % (1e9 * result["retention"]),
+            "leakage_ratio = %.4f" % result["ratio"],
+        ]
+    else:
+        lines.append("# guards conduct at the default code, no retention current")
     lines += [
-        "retention_na = %.4g" % (1e9 * result["retention"]),
         "standby_na = %.4g" % (1e9 * result["standby"]),
         "periphery_na = %.4g" % (1e9 * result["periphery"]),
-        "leakage_ratio = %.4f" % result["ratio"],
     ]
     for name, spread in sorted(result["hold"].items()):
         label = name.replace("_k%s" % code_bits(code), "").replace("_k%s" % code_bits(ZERO_KEEP), "_zero")

@@ -154,6 +154,18 @@ class Model(unittest.TestCase):
             model.retention_table(Stand, [["c3"] * COLUMNS for _ in range(ROWS)])
 
 
+class Guarded(unittest.TestCase):
+
+    def test_no_leakage_figures_where_guards_conduct(self):
+        spreads = {"c3_k0001": snm.spread([0.0, 0.0]), "c1_k0001": snm.spread([0.0, 0.0])}
+        result = {"codes": [1, 0], "vcell": {1: 0.02, 0: 0.02}, "shift": {1: 0.0, 0: 0.0},
+                  "margin": 0.0, "held": False, "retention": 3e-9, "standby": 33e-9,
+                  "periphery": 8e-9, "ratio": 3 / 33, "hold": spreads, "wake": 2.0}
+        figures = spice.figures("\n".join(retention.report_lines(result)))
+        self.assertNotIn("leakage_ratio", figures)
+        self.assertEqual(figures["hold_mv"], 0.0)
+
+
 class Library(unittest.TestCase):
 
     def test_netlist_cells_are_not_included_again(self):
