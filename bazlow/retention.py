@@ -601,10 +601,9 @@ def code_table(entry, folder, includes):
     return lines
 
 
-def supply_check(entry, folder, includes, header_path=None):
-    points = settle(entry, folder, includes, [DEFAULT_KEEP], False, header_path)
-    shift = gmin_shift(points, DEFAULT_KEEP)
-    return points[tag(DEFAULT_KEEP, GMINS[0])]["vcell"], shift
+def supply_check(entry, folder, includes, header_path=None, code=DEFAULT_KEEP):
+    points = settle(entry, folder, includes, [code], False, header_path)
+    return points[tag(code, GMINS[0])]["vcell"], gmin_shift(points, code)
 
 
 # ------------------------------------------------------------------------------
@@ -634,6 +633,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(spice.corners()),
                         help="run outside signoff at this corner (table: tt)")
     parser.add_argument("--temp", type=float, default=125.0)
+    parser.add_argument("--code", type=parse_code, default=DEFAULT_KEEP,
+                        help="keeper code, KEEP3 first (default %s)" % code_bits(DEFAULT_KEEP))
     parser.add_argument("--folder", type=Path, default=spice.ROOT / "build" / "retention")
     args = parser.parse_args(argv)
 
@@ -654,7 +655,8 @@ def main(argv=None):
             return 0
 
         if args.mode == "supply":
-            vcell, shift = supply_check(entry, folder / "supply", library(netlist_path), header_path)
+            vcell, shift = supply_check(entry, folder / "supply", library(netlist_path), header_path,
+                                        args.code)
             print("vcell_mv = %.2f" % (1e3 * vcell))
             print("vcell_shift_mv = %.2f" % (1e3 * shift))
             if shift >= SHIFT_LIMIT:
@@ -664,8 +666,8 @@ def main(argv=None):
             return 0
 
         includes = library(netlist_path, LEAVES + ("controller",))
-        result = measure(entry, folder, includes, header_path, seed=seed)
-        print("# keeper code %s, %s, %g V, %g C" % (code_bits(DEFAULT_KEEP), entry["name"],
+        result = measure(entry, folder, includes, header_path, code=args.code, seed=seed)
+        print("# keeper code %s, %s, %g V, %g C" % (code_bits(args.code), entry["name"],
                                                    entry["vdd"], entry["temp"]))
         print("# ngspice CPU time %.1f s" % (spice.child_seconds() - start))
         for line in report_lines(result):
