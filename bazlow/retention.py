@@ -51,9 +51,9 @@ WAKE_STEP = "20p"
 # returns whatever point that reaches
 NOT_CONVERGED = re.compile(r"source stepping failed|Transient op started", re.I)
 
-# ngspice's KLU solver failed to converge at these tolerances and fell back
-# to source stepping at almost every point, which took minutes and ended on
-# metastable states; the sparse solver converged at once.
+# At these tolerances ngspice's KLU solver failed on almost every operating
+# point of the retention decks and fell back to source stepping, about twenty
+# times slower than the sparse solver.
 SPARSE = ".option sparse"
 
 BITLINES = (("bl_c3", "xc3.bl"), ("blb_c3", "xc3.blb"), ("bl_c1", "xc1.bl"), ("blb_c1", "xc1.blb"))

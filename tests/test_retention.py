@@ -7,7 +7,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from bazlow import model, retention, snm, spice
+from bazlow import model, records, retention, snm, spice
 from bazlow.netlist import COLUMNS, ROWS
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -93,6 +93,14 @@ class Arithmetic(unittest.TestCase):
         self.assertAlmostEqual(retention.least_hold(spreads), 0.06 - 3 * 0.01)
         with self.assertRaises(retention.BenchError):
             retention.least_hold({})
+
+    def test_array_follows_the_cell_map(self):
+        cell_map = records.read_map(spice.ROOT / "generated" / "cell_map.txt")
+        columns = [{row[index] for row in cell_map} for index in range(COLUMNS)]
+        self.assertTrue(all(len(configs) == 1 for configs in columns))
+        found = [configs.pop() for configs in columns]
+        expected = [config for config, count in retention.ARRAY for _ in range(count)]
+        self.assertEqual(found, expected)
 
     def test_column_of_configuration(self):
         self.assertEqual(retention.column_of("c3"), 0)
