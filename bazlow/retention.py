@@ -31,6 +31,15 @@ LEAVES = ("halfcell_c0", "halfcell_c1", "halfcell_c2", "halfcell_c3",
 # A leakage-set node needs gmin and abstol far below ngspice's defaults, and a
 # figure counts only where one decade of gmin moves VCELL by less than SHIFT_LIMIT.
 GMINS = (1e-18, 1e-17)
+
+# Solver settings tried in turn, (abstol, reltol, temperature step), None for
+# abstol = gmin, the default reltol and a direct operating point. Below about
+# -10 C no operating point converged at abstol 1e-18, even along a temperature
+# sweep from 125 C. At abstol 1e-16 and reltol 1e-2 a direct one converged at
+# some codes, and a sweep at others. At tt, -40 C the two gave VCELL within
+# 1.4 mV of each other.
+SETTINGS = ((None, None, None), (1e-16, 1e-2, None), (1e-16, 1e-2, 15.0), (1e-16, 1e-2, 5.0))
+SWEEP_FROM = 125.0
 SHIFT_LIMIT = 0.010
 ZERO_KEEP = 0
 GUARD_SIEMENS = 1e-3
@@ -222,11 +231,36 @@ def guard_terms():
     return terms
 
 
-def guard_margin(label):
+def guard_margin(label, swept=False):
     lines = []
     for index, term in enumerate(guard_terms()):
-        lines += ["let value = %s" % term, 'echo "%s_guard%d = $&value"' % (label, index)]
+        lines += last_value(term, swept) + ['echo "%s_guard%d = $&value"' % (label, index)]
     return lines
+
+
+def last_value(expression, swept):
+    """Control lines that leave an operating point's value, or a sweep's last, in value."""
+    lines = ["let value = %s" % expression]
+    if swept:
+        lines.append("let value = value[length(value)-1]")
+    return lines
+
+
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)", re.I | re.M)
+
+
+def temperature_sweep(step, start=SWEEP_FROM):
+    """Placeholder of a temperature sweep to the deck's own .temp, filled in by sweeps()."""
+    return "{from %g step %g}" % (start, step)
+
+
+def sweeps(deck, temp):
+    """Deck with each temperature sweep set to end at temp in equal steps."""
+    def fill(match):
+        start, largest = float(match.group(1)), float(match.group(2))
+        count = max(1, math.ceil(abs(temp - start) / largest))
+        return "%g %g %g" % (start, temp, (temp - start) / count)
+    return re.sub(r"\{from (\S+) step (\S+)\}", fill, deck)
 
 
 def latch_nodes():
@@ -253,32 +287,45 @@ def supply_lines(code, sleep):
 # Operating point deck
 # ------------------------------------------------------------------------------
 
-def op_deck(models, includes, vdd, codes, gmins=GMINS, standby=True, abstol=None):
-    """Retention operating points at each code and gmin, then the standby point."""
+def op_runs(codes, standby, gmins=GMINS):
+    """(code, gmin, header off) of every operating point, the standby point last."""
+    runs = [(code, gmin, True) for code in codes for gmin in gmins]
+    if standby:
+        runs.append((codes[0], gmins[0], False))
+    return runs
+
+
+def op_deck(models, includes, vdd, runs, setting=SETTINGS[0]):
+    """Operating points of the array in retention, or in standby with the header on.
+
+    setting is (abstol, reltol, step), None for abstol = gmin, the default
+    reltol and a direct operating point. With a step, each point is the last
+    of a DC sweep of the temperature from SWEEP_FROM, so that every step
+    starts from the one before.
+    """
+    abstol, reltol, step = setting
     lines = [
         "Bazlow retention operating points",
         models,
         SPARSE,
-    ] + includes + [columns()] + supply_lines(codes[0], True) + array_lines() + [
+    ] + includes + [columns()] + supply_lines(runs[0][0], True) + array_lines() + [
         "",
         "* stored data and output latches",
     ] + guards(storage_nodes()) + guards(latch_nodes(), "v(vdd)", "latch")
 
     lines += ["", ".control", "set num_threads=1"]
-    runs = [(code, gmin, True) for code in codes for gmin in gmins]
-    if standby:
-        runs.append((codes[0], gmins[0], False))
     for code, gmin, sleep in runs:
         bits = code_bits(code)
-        lines.append("option gmin=%g abstol=%g" % (gmin, gmin if abstol is None else abstol))
+        option = "option gmin=%g abstol=%g" % (gmin, gmin if abstol is None else abstol)
+        lines.append(option + ("" if reltol is None else " reltol=%g" % reltol))
         lines += ["alter vkeep%d dc=%g" % (bit, vdd if bits[3 - bit] == "1" else 0)
                   for bit in range(4)]
         lines.append("alter vsleep dc=%g" % (vdd if sleep else 0))
-        lines.append("op")
+        lines.append("op" if step is None else "dc temp %s" % temperature_sweep(step))
         label = tag(code, gmin) if sleep else "standby"
-        lines += guard_margin(label)
+        lines += guard_margin(label, step is not None)
         for probe, name in PROBES:
-            lines.append("let value = %s" % probe)
+            lines += last_value(probe, step is not None)
             lines.append('echo "%s_%s = $&value"' % (label, name))
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -496,17 +543,52 @@ def models_of(entry, header_path=None, mismatch=False):
 
 
 def settle(entry, folder, includes, codes, standby, header_path=None):
-    deck = op_deck(models_of(entry, header_path), includes, entry["vdd"], codes, standby=standby)
-    found = run(deck, folder, "op")
-    return op_values(found, codes, standby=standby)
+    """Operating points, and the loosest setting that any of them needed.
+
+    All points are first run together at the strict setting. Where that deck
+    fails, each point goes on alone through the looser settings.
+    """
+    models = models_of(entry, header_path)
+    runs = op_runs(codes, standby)
+    try:
+        found = run(op_deck(models, includes, entry["vdd"], runs), folder, "op")
+        return op_values(found, codes, standby=standby), SETTINGS[0]
+    except BenchError as error:
+        problems = [str(error)]
+
+    found, used = {}, SETTINGS[0]
+    for code, gmin, sleep in runs:
+        label = tag(code, gmin) if sleep else "standby"
+        for level, setting in enumerate(SETTINGS[1:], start=1):
+            deck = sweeps(op_deck(models, includes, entry["vdd"], [(code, gmin, sleep)], setting),
+                          entry["temp"])
+            try:
+                found.update(run(deck, folder, "%s_%d" % (label, level)))
+            except BenchError as error:
+                problems.append(str(error))
+                continue
+            used = max(used, setting, key=SETTINGS.index)
+            break
+        else:
+            raise BenchError("no operating point converged: " + "; ".join(problems))
+    return op_values(found, codes, standby=standby), used
+
+
+def setting_text(setting):
+    abstol, reltol, step = setting
+    text = "abstol %s, reltol %s" % ("= gmin" if abstol is None else "%g" % abstol,
+                                     "default" if reltol is None else "%g" % reltol)
+    if step is not None:
+        text += ", along a temperature sweep from %g C in steps of %g C or less" % (SWEEP_FROM, step)
+    return text
 
 
 def measure(entry, folder, includes, header_path=None, code=DEFAULT_KEEP, seed=SEED):
     """Every figure of the bench at one corner and temperature."""
     folder = Path(folder)
     codes = [code] if code == ZERO_KEEP else [code, ZERO_KEEP]
-    points = settle(entry, folder / "op", includes, codes, True, header_path)
-    result = {"points": points, "codes": codes}
+    points, tolerances = settle(entry, folder / "op", includes, codes, True, header_path)
+    result = {"points": points, "codes": codes, "tolerances": tolerances}
 
     # VCELL and its gmin decade
     result["vcell"] = {c: points[tag(c, GMINS[0])]["vcell"] for c in codes}
@@ -589,7 +671,7 @@ def check_shift(result):
 
 def code_table(entry, folder, includes):
     codes = list(range(16))
-    points = settle(entry, folder, includes, codes, True)
+    points, _ = settle(entry, folder, includes, codes, True)
     standby = points["standby"]["iblock"]
     lines = ["%-6s %-9s %-12s %-7s %-9s" % ("code", "vcell_mv", "current_na", "ratio", "shift_mv")]
     for code in codes:
@@ -602,7 +684,7 @@ def code_table(entry, folder, includes):
 
 
 def supply_check(entry, folder, includes, header_path=None, code=DEFAULT_KEEP):
-    points = settle(entry, folder, includes, [code], False, header_path)
+    points, _ = settle(entry, folder, includes, [code], False, header_path)
     return points[tag(code, GMINS[0])]["vcell"], gmin_shift(points, code)
 
 
@@ -669,6 +751,7 @@ def main(argv=None):
         result = measure(entry, folder, includes, header_path, code=args.code, seed=seed)
         print("# keeper code %s, %s, %g V, %g C" % (code_bits(args.code), entry["name"],
                                                    entry["vdd"], entry["temp"]))
+        print("# operating points at %s, the loosest setting used" % setting_text(result["tolerances"]))
         print("# ngspice CPU time %.1f s" % (spice.child_seconds() - start))
         for line in report_lines(result):
             print(line)
