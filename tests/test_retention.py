@@ -109,6 +109,25 @@ class Arithmetic(unittest.TestCase):
             retention.column_of("c0")
 
 
+class Settings(unittest.TestCase):
+
+    def test_sweep_ends_at_the_temperature_in_equal_steps(self):
+        deck = "dc temp %s\n" % retention.temperature_sweep(15.0)
+        self.assertEqual(retention.sweeps(deck, -40), "dc temp 125 -40 -15\n")
+        self.assertEqual(retention.sweeps(deck, -5), "dc temp 125 -5 -14.4444\n")
+
+    def test_runs_put_standby_last(self):
+        runs = retention.op_runs([1, 0], True)
+        self.assertEqual(len(runs), 5)
+        self.assertEqual(runs[-1], (1, retention.GMINS[0], False))
+        self.assertEqual(len(retention.op_runs([1], False)), 2)
+
+    def test_setting_text(self):
+        self.assertEqual(retention.setting_text(retention.SETTINGS[0]),
+                         "abstol = gmin, reltol default")
+        self.assertIn("temperature sweep", retention.setting_text(retention.SETTINGS[-1]))
+
+
 class Hold(unittest.TestCase):
 
     def test_flat_half_cell_counts_as_zero(self):
