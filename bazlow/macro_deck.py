@@ -159,7 +159,7 @@ def deck():
         "vmacro vdd_macro 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
         "",
-        "* keeper code KEEP[3:0] = %s, static" % netlist.DEFAULT_KEEP,
+        "* keeper code KEEP[3:0] = %s, static" % format(netlist.DEFAULT_KEEP, "04b"),
     ] + ["vkeep%d keep%d 0 %s" % (bit, bit, "{vdd}" if keep[bit] else "0") for bit in range(4)] + [
         "",
         "* --------------------------------------------------------------------",

@@ -40,16 +40,16 @@ DEFAULT_KEEP       = 0b0001
 # Retention keeper
 # ------------------------------------------------------------------------------
 
-# KEEP[3:0] of the benches, most significant bit first
-DEFAULT_KEEP = "0011"
-
-
 def keep_bits(code=None):
-    """Levels of KEEP0 to KEEP3 (1 or 0) for a code written KEEP3 first."""
+    """Levels of KEEP0 to KEEP3 (1 or 0) for a code, an integer or four digits KEEP3 first."""
     code = DEFAULT_KEEP if code is None else code
-    if len(code) != 4 or set(code) - {"0", "1"}:
-        raise ValueError("keeper code %r is not four binary digits" % (code,))
-    return [int(digit) for digit in reversed(code)]
+    if isinstance(code, str):
+        if len(code) != 4 or set(code) - {"0", "1"}:
+            raise ValueError("keeper code %r is not four binary digits" % (code,))
+        code = int(code, 2)
+    if not 0 <= code < 16:
+        raise ValueError("keeper code %r is out of range" % (code,))
+    return [(code >> bit) & 1 for bit in range(4)]
 
 
 # ------------------------------------------------------------------------------

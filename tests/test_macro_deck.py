@@ -102,6 +102,7 @@ class KeeperCode(unittest.TestCase):
 
     def test_most_significant_first(self):
         self.assertEqual(netlist.keep_bits("0011"), [1, 1, 0, 0])
+        self.assertEqual(netlist.keep_bits(0b0011), [1, 1, 0, 0])
         self.assertEqual(netlist.keep_bits("1000"), [0, 0, 0, 1])
 
     def test_bad_codes(self):
