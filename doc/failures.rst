@@ -504,3 +504,62 @@ stretched the fast-mode macro runs at tt and ff to 1,204 s and 1,368 s,
 past 20 minutes, and was stopped. The Makefile now runs one bench a core,
 at most three, and the CI run of commit b6b0ad2 on two cores had its
 longest run at 953 s.
+
+30. Write-driver leakage into the retention bitlines
+====================================================
+
+With the precharge fed from VCELL, the bitlines follow VCELL down in
+retention, but each write driver's restore header (xphd, W 1.26 um,
+standard Vt, off) leaked about 9 nA at tt, 1.8 V, 125 C from VDD through the
+restore pair into its bitlines. A sweep of the hybrid array with VCELL and
+the precharge supply held at 0.6 V then drew about 140 nA back into the
+precharge supply, which would have held VCELL near VDD. The header is now
+hvt (W 1.26 um), and the same sweep gives 18.9 nA at 0.6 V, 17.2 nA at
+0.4 V and 15.1 nA at 0.3 V against 33.6 nA at 1.8 V. Its implant is drawn
+as one box with the write driver's other hvt pfets, because two boxes would
+be closer than the hvtp spacing rule allows.
+
+31. Operating points of a kept supply
+=====================================
+
+An operating point of the array with its storage nodes set by nodesets
+settled on metastable cells and a metastable sense-amplifier output latch
+(a crowbar of 166 uA), and a 256-cell array took about 3 minutes a run at
+gmin 1e-18. Hold sources of 1 S never converged at abstol 1e-18, and holds
+tied to VCELL set VCELL themselves. The retention bench now runs one c3
+column and one c1 column, each standing for the columns of its
+configuration through a current mirror, with one-sided guard sources that
+keep each storage node and output latch on its side and carry no current
+at the operating point (the bench prints the margin). KLU did not converge
+at gmin 1e-18, so these decks use the sparse solver. Below about -10 C the
+direct operating point fails, and a point that fails is rerun at abstol
+1e-16 and reltol 1e-2, directly and then along a temperature sweep from
+125 C. The bench prints which setting each point needed and the shift of
+VCELL over a decade of gmin.
+
+32. Macro bench start and the controller flow with RET
+======================================================
+
+Once the cells sat behind the header, the macro bench, which starts without
+an operating point, began with VCELL at 0 V and a SLEEP pulse at the first
+clock edge. VCELL now starts at VDD by ``.ic``, and the check judges SLEEP
+from the first clock edge. With RET in the controller, the flow's hold
+repair estimated 0.069 ns on RST_N to the reset latch's RESET_B at global
+routing, under the repair margin of 0.1 ns, and stopped with RSZ-3009
+because that latch is kept as drawn. The flow's HOLD_SLACK_MARGIN is now
+0.05 ns. It is a repair target of the flow, and the routed hold slack of
+0.116 ns is judged by flow_hold as before. The power bench's split supply
+for the cells and precharge is named varray, because a source named vcell
+would short to the macro's own vcell node (SPICE names ignore case).
+
+33. Drawing the supply block
+============================
+
+Magic's LU.3 failed on the keeper's row of units, more than 15 um from its
+only well tap, and a tap strip now runs under the row. Contacts stacked at
+the 0.34 um contact pitch broke the mcon spacing (ct.2 in KLayout, mcon.2
+in Magic) and are now at least 0.36 um apart. Magic's poly.7 failed where
+the leak unit and its switch differ in width, and the diffusion step now
+sits 0.25 um past the gate of the wider device. At some header sizes the
+header's and keeper's n-wells overlapped in a narrow sliver that broke
+nwell.1, and the wells are now kept 1.27 um apart.
