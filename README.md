@@ -6,17 +6,19 @@ main figure is array standby leakage at 125 C. Every bit cell carries one of
 four threshold configurations in one footprint, and a search (`make assign`)
 gives each cell the configuration with the least standby leakage whose read
 delay, read SNM and write margin still hold. A mode pin selects fast mode
-(100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz, 1.35 to 1.65 V).
+(100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz, 1.35 to 1.65 V). In
+retention the array supply is lowered through a programmable keeper while
+the macro holds its data.
 
 ## 1. Block diagram
 
 ```
-   A[3:0] D[15:0] CE WE            CLK  FAST  RST_N
-      |                             |    |     |
-  +---v--------------------+   +----v----v-----v----------------+
+   A[3:0] D[15:0] CE WE            CLK  FAST  RST_N  RET
+      |                             |    |     |      |
+  +---v--------------------+   +----v----v-----v------v---------+
   | input latches          |   | controller (SystemVerilog,     |
   | open while CLK is low  |   | sky130_fd_sc_hd cells)         |
-  | and the tap is low     |   | pch_n, wl_en, wde, sae         |
+  | and the tap is low     |   | pch_n, wl_en, wde, sae, sleep  |
   +---+------------+-------+   | sae from a delay-chain tap     |
       | a_l        | d_l       +--+--------+-------+-------+----+
       v            |              | wl_en  | pch_n | wde   | sae
@@ -28,8 +30,11 @@ delay, read SNM and write margin still hold. A mode pin selects fast mode
   | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
   +--------------+    |   sense amplifier with SR output latch   |
                       +--------------------+---------------------+
-                                           v
-                                        Q[15:0]
+                             ^ VCELL       v
+  +--------------------------+---+      Q[15:0]
+  | supply: hvt header (sleep),   |
+  | keeper legs (KEEP[3:0])       |
+  +-------------------------------+
 ```
 
 The cell configurations are listed below.
@@ -49,6 +54,13 @@ stop tap of the controller's delay chain, and sae rises one coarse stage
 later, once the decoder and a clamp at the far end have closed the line from
 both ends.
 
+The cells and the bitline precharge take the array supply VCELL from an hvt
+header, which joins it to VDD while RET is low. While RET is high no access
+takes place, the header is off, and the keeper alone feeds VCELL, which
+settles where the keeper's current equals the array's leakage. The
+bitlines follow VCELL down through the precharge. The first access may start
+one full cycle after RET falls.
+
 ## 2. Ports
 
 The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
@@ -60,7 +72,9 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 | CE | in | chip enable |
 | WE | in | write enable (1 write, 0 read) |
 | FAST | in | static mode pin: 1 fast mode, 0 low-voltage mode |
+| RET | in | retention request, changed only while CLK is stopped low, latched like CE |
 | A[3:0] | in | word address |
+| KEEP[3:0] | in | static keeper code of retention; one keeper leg is always on |
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, held until the next read |
 | VDD, VSS | supply | one supply |
@@ -153,6 +167,10 @@ Single benches are run one corner at a time:
 | `make column-gds` | draw the column of the slowest cell and the four bit cells into `build/column/` |
 | `make column-pex` | extract the drawn column into `build/extracted/` |
 | `signoff run signoff/column.toml` | DRC, LVS, extraction and the pattern of the drawn column alone |
+| `signoff sim signoff/bazlow.toml retention --corner X --at temp=125` | retention bench: settled VCELL, leakage ratio, hold SNM, wake time |
+| `python3 -m bazlow.retention table` | VCELL and array current at every keeper code, tt, 1.8 V, 125 C |
+| `make supply-gds` | draw the header, keeper and their supply block into `build/supply/` |
+| `signoff run signoff/supply.toml` | DRC, LVS and the settled VCELL of the drawn supply block alone |
 | `make logic` | controller logic bench and reset test in Icarus on the synthesized netlist |
 | `make flow` | controller through the stock OpenROAD flow (sky130hd), with its route violations and slack |
 
@@ -160,11 +178,11 @@ Single benches are run one corner at a time:
 
 | Folder | Contents |
 |---|---|
-| `cells/` | hand-written SPICE blocks: half cell and bit cell c0 to c3, precharge, write driver, sense amplifier, row decoder, far-end wordline clamps |
+| `cells/` | hand-written SPICE blocks: half cell and bit cell c0 to c3, precharge, write driver, sense amplifier, row decoder, far-end wordline clamps, array header, retention keeper and their supply block |
 | `rtl/`, `synth/` | controller SystemVerilog and its Yosys script |
 | `generated/` | cell map, column and array netlists and the slowest-cell record, written by `make assign` |
 | `netlist/` | macro top level |
-| `layout/` | the klayout.db script that draws the column and the bit cells |
+| `layout/` | the klayout.db script that draws the column, the bit cells and the supply block |
 | `benches/` | plain ngspice decks run by signoff, and the controller's SystemVerilog benches (`benches/logic/`) |
 | `flow/` | the controller's OpenROAD flow settings and constraints |
 | `bazlow/` | assignment search, records of the cell map and slowest cell (`records.py`), deck generators, measurements, and the model (`model.py` its equations, `characterize.py` its block simulations) |
