@@ -22,10 +22,10 @@ xni3 keep_n3 KEEP3 VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as
 * minimum-length one, so that one code step moves VCELL by about 35 mV near
 * 0.3 V, where the array's current hardly changes with VCELL
 
-* always-on leg, never cut, so KEEP = 0000 is the weakest keeper; 21 units
-* hold VCELL at about 0.26 V at tt, 125 C
-xsa  on_a   VSS     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xla  VCELL  VDD     on_a VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=21 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* always-on leg, never cut, so KEEP = 0000 is the weakest keeper; 22 units
+* with the drawn header's drain junction hold VCELL near 0.26 V at tt, 125 C
+xsa  on_a   VSS     VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=22 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xla  VCELL  VDD     on_a VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.18 m=22 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * binary legs of 1, 2, 4 and 8 units
 xs0  on_0   keep_n0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

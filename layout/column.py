@@ -1144,12 +1144,12 @@ HEADER_W         = 4.00
 HEADER_L         = 0.15
 HEADER_FINGERS   = 16
 LEAK_W           = 0.42
-LEAK_L           = 0.15
+LEAK_L           = 0.18
 SWITCH_W         = 0.42
 SWITCH_L         = 0.15
 INVERTER_W       = 0.42
 INVERTER_L       = 0.15
-ALWAYS_ON_UNITS  = 4
+ALWAYS_ON_UNITS  = 22
 LEG_UNITS        = (1, 2, 4, 8)
 
 # Drawing rules and pitches

@@ -48,7 +48,8 @@ class LegOrder(unittest.TestCase):
         order = column.leg_order()
         half = order[:len(order) // 2]
         self.assertEqual(Counter(half)["3"], 4)
-        self.assertLessEqual(max(len(run) for run in "".join(half).split("3")), 3)
+        spacing = len(order) // column.LEG_UNITS[3]
+        self.assertLessEqual(max(len(run) for run in "".join(half).split("3")), spacing)
 
 
 if __name__ == "__main__":
