@@ -16,18 +16,20 @@ one of four threshold configurations in one footprint, and an assignment
 search gives each cell the configuration with the least standby current
 whose read delay, read SNM and write margin still hold. A static mode pin
 selects fast mode (100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz,
-1.35 to 1.65 V). The macro has one supply for the array, the periphery and
-the controller, and no column multiplexer, so each access moves one whole
-word.
+1.35 to 1.65 V). The macro has one supply pin for the array, the periphery
+and the controller, and no column multiplexer, so each access moves one
+whole word. The cells and the bitline precharge take the array supply VCELL
+through an hvt header, and in retention a programmable keeper alone feeds
+VCELL, which then settles far below VDD while the cells hold their data.
 
 .. code-block:: text
 
-      A[3:0] D[15:0] CE WE            CLK  FAST  RST_N
-         |                             |    |     |
-     +---v--------------------+   +----v----v-----v----------------+
+      A[3:0] D[15:0] CE WE            CLK  FAST  RST_N  RET
+         |                             |    |     |      |
+     +---v--------------------+   +----v----v-----v------v---------+
      | input latches          |   | controller (SystemVerilog,     |
      | open while CLK is low  |   | sky130_fd_sc_hd cells)         |
-     | and the tap is low     |   | pch_n, wl_en, wde, sae         |
+     | and the tap is low     |   | pch_n, wl_en, wde, sae, sleep  |
      +---+------------+-------+   | sae from a delay-chain tap     |
          | a_l        | d_l       +--+--------+-------+-------+----+
          v            |              | wl_en  | pch_n | wde   | sae
@@ -39,8 +41,11 @@ word.
      | 16 drivers   | WL |   cross-coupled write driver, StrongARM  |
      +--------------+    |   sense amplifier with SR output latch   |
                          +--------------------+---------------------+
-                                              v
-                                           Q[15:0]
+                                ^ VCELL       v
+     +--------------------------+---+      Q[15:0]
+     | supply: hvt header (sleep),   |
+     | keeper legs (KEEP[3:0])       |
+     +-------------------------------+
 
 The four cell configurations are listed below. Every configuration has
 pull-ups of pfet_01v8 at W 0.42 um, L 0.35 um, pull-downs at W 1.05 um and
@@ -69,7 +74,7 @@ Every figure in this datasheet is tagged by the netlist that made it:
 ========
 
 The ports of subcircuit ``bazlow`` (``netlist/bazlow.sp``) are listed below.
-A, D, CE and WE pass through sky130_fd_sc_hd__dlxtn_1 latches that are open
+A, D, CE, WE and RET pass through sky130_fd_sc_hd__dlxtn_1 latches that are open
 while CLK is low and close at its rising edge. They reopen only when the
 sense tap falls after CLK has fallen.
 
@@ -82,6 +87,10 @@ RST_N       in         asynchronous reset, active low; holds precharge on and
 CE          in         chip enable
 WE          in         write enable (1 write, 0 read)
 FAST        in         static mode pin: 1 fast mode, 0 low-voltage mode
+RET         in         retention request, changed only while CLK is low;
+                       no access takes place while its latch holds 1
+KEEP[3:0]   in         static keeper code of retention (0001 by default);
+                       one keeper leg is always on
 A[3:0]      in         word address
 D[15:0]     in         write data
 Q[15:0]     out        read data, held by the SR latches until the next read
@@ -100,10 +109,13 @@ Mode                FAST         Clock         Supply
 Fast                1            100 MHz       1.62 to 1.98 V
 Low-voltage         0            25 MHz        1.35 to 1.65 V
 Standby             either       stopped low   as the mode
+Retention           either       stopped low   as the mode, VCELL
+                                               kept by the keeper
 ==================  ===========  ============  ===================
 
 In standby the clock is stopped low, every wordline is low and the bitlines
-are precharged, while the array holds its data. A read opens the wordline
+are precharged, while the array holds its data. Retention is a standby in
+which the array supply is lowered (section 12). A read opens the wordline
 of the addressed word from CLK rising to the stop tap of the controller's
 delay chain, after a coarse, a fine and a coarse stage in fast mode and
 after coarse, fine, coarse and fine stages in low mode (a coarse stage is a
@@ -553,7 +565,7 @@ the worst bit over every read of the pattern with the whole array, is longer
 (3.752 ns at ss in fast mode against 3.423 ns here). The model was not
 compared with the macro bench, and the cause of that gap was not analysed.
 
-12. Planted faults
+13. Planted faults
 ==================
 
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run``
@@ -583,7 +595,7 @@ lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the
                           pull-down of the drawn column               column
 ========================  ==========================================  =====================  =======================
 
-13. Not run
+14. Not run
 ===========
 
 The following were not run, or are not met.

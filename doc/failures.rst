@@ -563,3 +563,59 @@ the leak unit and its switch differ in width, and the diffusion step now
 sits 0.25 um past the gate of the wider device. At some header sizes the
 header's and keeper's n-wells overlapped in a narrow sliver that broke
 nwell.1, and the wells are now kept 1.27 um apart.
+
+34. Keeper tracking across corners
+==================================
+
+A keeper of off pfet leak units sets VCELL where the units' subthreshold
+current meets the array's leakage, and at 125 C that leakage is mostly
+junction leakage, which hardly changes across corners, while the units'
+current follows the pfet corner. With bitlines at VCELL the array draws
+12.4 nA at ss, 16.4 nA at tt, 17.2 nA at fs, 27.7 nA at ff and 34.9 nA at
+sf with VCELL at 0.3 V, 125 C. The keepers below were run on the retention
+bench (``signoff sim signoff/bazlow.toml retention --corner C --at
+temp=T``) and on reduced copies of its operating-point deck.
+
+======================================  ==================================================
+Keeper                                  Result
+======================================  ==================================================
+pfet units W 0.42 L 0.15, 4 always on   at tt, 125 C code 0010 gave 243.9 mV, ratio 0.475
+                                        and hold 47.0 mV, code 0011 363.1 mV and ratio
+                                        0.505; at 125 C even code 1111 left VCELL at
+                                        32.7 mV at sf and 99.8 mV at ss
+pfet units L 0.18, 23 always on         code 0000 gave 334.2 mV and ratio 0.498 at tt,
+                                        125 C
+pfet units L 0.18, 21 always on, and    ratio 0.489 to 0.491 and hold 50.8 to 54.6 mV at
+22 with the drawn header, code 0001     tt, 125 C; VCELL 46 mV at ss and 17 mV at sf,
+                                        125 C, hold 0 mV; no operating point at ss and sf,
+                                        -40 C
+nfet_01v8_lvt units W 1 L 0.15 (gate    VCELL 82 mV at tt, 125 C, with the guards of the
+and source on VCELL), 64 always on      bench conducting
+nfet_01v8_lvt units W 3, 35 always on   ratio 0.522 and hold 33 mV at tt, 125 C; VCELL
+                                        63 mV at ss and 69 mV at fs, 125 C
+nfet_01v8_lvt units W 8, 175 always on  hold 55.3 to 412.7 mV at every corner at 125 C,
+                                        but ratio 0.801 at tt, 125 C, because the units'
+                                        own junctions load VCELL and double the normal
+                                        standby to 69.45 nA; no operating point at tt, ss
+                                        and fs, -40 C
+======================================  ==================================================
+
+nfet_01v8 units, and lvt units of L 0.25 um or more, deliver less
+subthreshold current than their own junctions leak, so no net current
+into VCELL at 125 C. The pfet keeper of the third row is kept, because it
+meets the saving, leaves the normal standby unchanged and is small, and
+the hold at ss and sf, 125 C, and the cold points at ss and sf stand in
+``signoff/pending``. A keeper whose current follows junction leakage into
+VCELL (p+ drains in the VDD n-well) with a smaller nfet part, or a code
+trimmed for each part, was not built.
+
+35. The header's drain junction
+===============================
+
+The header's drain is p+ at VCELL in the n-well at VDD, so in retention its
+junction feeds VCELL. The drawn header shares each drain between two
+fingers (0.66 um2 a finger against 1.16 um2 in the first schematic), and the
+drawn supply block gave 262.3 mV at tt, 125 C, code 0001, against 297.1 mV
+from the schematic. The schematic now carries the drawn junction areas, and
+the always-on leg has 22 units in place of 21, which gives 297.9 mV drawn
+and 303.6 mV in the schematic.

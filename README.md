@@ -129,7 +129,7 @@ access at ss misses the 3 ns stretch, and active power misses the 0.54 mW
 aim of the design review (Bazlow design review, cases R13 and R16). The CI
 run took 181.6 minutes of user CPU and 93.7 minutes of wall time pinned to
 two cores of this machine, over the budget of 150 minutes of CPU (Bazlow
-CPU time). What was not run is listed in the datasheet, section 13.
+CPU time). What was not run is listed in the datasheet, section 14.
 
 ## 4. Use
 
