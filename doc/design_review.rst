@@ -262,7 +262,8 @@ Bazlow design failures document, sections 13 and 27.
 The drawn column and the revised plan were reviewed by reading the
 netlists, the layout script, the records and the CI logs of the drawn
 column. The table below keeps its eight cases. R19, R20 and R22 concern the
-retention mode, which is not built yet, and stay open until it is.
+retention mode and are closed by it, with the rows that it misses listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -321,15 +322,27 @@ retention mode, which is not built yet, and stay open until it is.
      - Lowering VCELL alone cannot reach a third of the standby, because a
        c1 cell draws its lvt access device's leakage from the precharged
        bitline.
-     - Open: the retention mode is not built.
-     - None yet.
+     - The precharge is fed from VCELL, so in retention the bitlines
+       follow VCELL down, and the write driver's restore header is hvt,
+       because a standard-Vt one leaked about 9 nA a column into those
+       bitlines (Bazlow design failures, section 30). The retention
+       current at code 0001 is 0.49 of the normal standby at tt, 1.8 V,
+       125 C. A third, with the cell ground raised as well, was not built.
+     - retention_leakage at tt, 125 C, in the CI run of commit efc28de,
+       and the code table of the datasheet, section 12.
    * - R20
      - The cold retention point would be set by ngspice's gmin, which is
        larger than the real leakage at ss, -40 C.
-     - Open for the retention mode. The model's standby decks already read
-       every figure at gmin 1e-18 and 1e-17 (Bazlow design failures
-       document, section 23).
-     - The model's standby tables; the retention bench is not built.
+     - The retention bench solves the array holding a checkerboard at
+       gmin and abstol 1e-18 and again at 1e-17, prints the shift of VCELL
+       over that decade, and fails where it is 10 mV or more or where no
+       operating point converges. A point that fails at abstol 1e-18 is
+       rerun at abstol 1e-16 and reltol 1e-2, directly and along a
+       temperature sweep, and the bench prints the setting it needed. At
+       ss and sf, -40 C no point converged, and those rows fail and stand
+       in ``signoff/pending``.
+     - retention_hold and retention_wake at -40 C in the CI run of commit
+       efc28de, and the model's standby tables.
    * - R21
      - The listed CI cuts could not reach 150 CPU-minutes.
      - The budget per bench and the figures of the final CI run are kept
@@ -338,5 +351,9 @@ retention mode, which is not built yet, and stay open until it is.
    * - R22
      - RET rising during an access and the zero keeper code would lose
        data.
-     - Open: the retention mode is not built.
-     - None yet.
+     - RET is latched like CE by a latch that is open only while CLK and
+       the sense tap are low, and its latched value blocks every access and
+       drives SLEEP to the header. The keeper's always-on leg has no
+       switch, so KEEP = 0000 is its weakest code and never an open supply.
+     - The controller logic bench (RET cases), retention_hold at KEEP =
+       0000, and the planted fault keeper_without_always_on_leg.
