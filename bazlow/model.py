@@ -421,13 +421,15 @@ def periphery_leakage(parameters):
 def retention_table(parameters, cell_map):
     """{temperature: (retention current, standby current, ratio)} of the array.
 
-    I_retention = I_keeper(code)
+    I_retention = min(I_keeper(code), I_array)
     ratio       = I_retention / I_array
 
     In retention VCELL settles where the array draws what the keeper gives.
     A leak unit's subthreshold current hardly changes with VCELL once VDD -
     VCELL exceeds a few thermal voltages, so the keeper's current at the
-    default code, header off, is the array's retention current.
+    default code, header off, is the array's retention current. A keeper
+    stronger than the array's standby holds VCELL near VDD, where the array
+    draws its standby.
     """
     if not parameters.keeper:
         raise ModelError("no keeper parameters")
@@ -438,7 +440,8 @@ def retention_table(parameters, cell_map):
         if temp not in parameters.leakage:
             raise ModelError("no cell leakage at %g C for the retention ratio" % temp)
         standby = array_leakage(parameters.leakage[temp], cell_map)
-        table[temp] = (current, standby, current / standby)
+        retained = min(current, standby)
+        table[temp] = (retained, standby, retained / standby)
     return table
 
 

@@ -173,6 +173,16 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(standby, 256 * 1e-10)
         self.assertAlmostEqual(ratio, 0.5)
 
+    def test_keeper_above_standby_gives_standby(self):
+        cell_map = [["c3"] * COLUMNS for _ in range(ROWS)]
+
+        class Stand:
+            keeper = {125: 40e-9}
+            leakage = {125: {"c3": 1e-10}}
+        current, standby, ratio = model.retention_table(Stand, cell_map)[125]
+        self.assertAlmostEqual(current, standby)
+        self.assertAlmostEqual(ratio, 1.0)
+
     def test_missing_temperature_is_an_error(self):
         class Stand:
             keeper = {25: 1e-11}
