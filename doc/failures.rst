@@ -605,9 +605,27 @@ subthreshold current than their own junctions leak, so no net current
 into VCELL at 125 C. The pfet keeper of the third row is kept, because it
 meets the saving, leaves the normal standby unchanged and is small, and
 the hold at ss and sf, 125 C, and the cold points at ss and sf stand in
-``signoff/pending``. A keeper whose current follows junction leakage into
-VCELL (p+ drains in the VDD n-well) with a smaller nfet part, or a code
-trimmed for each part, was not built.
+``signoff/pending``.
+
+A keeper whose current is mostly junction leakage into VCELL (hvt pfets
+W 4 um with drain and source on VCELL and body at VDD, about 0.037 nA each
+at 125 C) with a part of lvt nfets (gate and source on VCELL) was run on
+reduced copies of the bench's deck and on the bench itself. At 125 C the
+cells need 249 mV at tt, 250 mV at ss, 266 mV at ff, 380 mV at sf and
+336 mV at fs for 50 mV of hold SNM. Every sizing that kept the tt ratio at
+0.5 lost data at ss or sf, because the ratio leaves only about 3 % more
+keeper current than the array draws at tt, the array's current hardly
+falls at ss, and sf needs about 2.4 times the tt current. With 151 junction
+units and 115 nfets the hold was 60.6 mV at tt, 73.8 mV at ss and 8.0 mV at
+sf. Only nfets in a deep n-well, body on VCELL, held every corner at 125 C,
+and the deep n-well's own junction raised the tt ratio to 0.546. At -40 C
+the junction part is about 1e8 times smaller, the cells need 0.51 to
+0.63 V for 50 mV, and the data was lost at sf. The p+/n-well diodes of the
+kit could not be used, because ngspice gives them a recombination current
+that swamps their reverse current. The data-retention voltage of the
+cells therefore spans 0.25 to 0.38 V over the corners at 125 C, and one
+code of a leakage keeper cannot meet both the saving and the hold; a code
+trimmed for each part was not built.
 
 35. The header's drain junction
 ===============================
