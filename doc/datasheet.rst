@@ -565,6 +565,139 @@ the worst bit over every read of the pattern with the whole array, is longer
 (3.752 ns at ss in fast mode against 3.423 ns here). The model was not
 compared with the macro bench, and the cause of that gap was not analysed.
 
+12. Retention
+=============
+
+In retention the array supply VCELL is lowered while the clock is stopped
+low, and the cells hold their data at the level where the keeper's current
+equals the array's leakage. The cells and the bitline precharge both take
+VCELL, so the precharged bitlines follow it down and the access devices see
+no bitline at VDD. The supply block (``cells/vcell_supply.sp``) holds the
+header and the keeper, which are listed below.
+
+==============  ========================================================
+Device          Description
+==============  ========================================================
+Header          pfet_01v8_hvt, 16 fingers of W 4 um, L 0.15 um, gate
+                SLEEP; hvt keeps its off current in retention near one
+                keeper unit
+Leak unit       pfet_01v8, W 0.42 um, L 0.18 um, gate at VDD, so its
+                subthreshold current feeds VCELL (about 0.67 nA at tt,
+                1.8 V, 125 C)
+Always-on leg   22 units, never switched off, so KEEP = 0000 is the
+                weakest keeper and never an open supply
+KEEP0 to KEEP3  legs of 1, 2, 4 and 8 units, each behind an hvt switch
+                of W 0.42 um per unit, driven by an inverted KEEP bit
+==============  ========================================================
+
+The supply block is drawn by the column's layout script (``make
+supply-gds``), with every unit in the same orientation, the legs
+interleaved so that each leg's centroid lies at the middle of the row, and
+a dummy at each end. It passes DRC and LVS, and its extraction gives
+VCELL = 297.9 mV at tt, 1.8 V, 125 C, code 0001 (``signoff run
+signoff/supply.toml``). It measures 81.9 um by 10.7 um.
+
+.. image:: supply_layout.png
+   :width: 600px
+
+12.1 Entering and leaving
+-------------------------
+
+RET passes through a latch like CE, open while CLK and the sense tap are
+low, and must change only while CLK is stopped low, with CE's setup and
+hold times (section 4). While the latch holds 1, no access takes place,
+PCH_N stays low, SLEEP turns the header off, and VCELL falls at the rate
+set by the array's leakage and its own capacitance. Q keeps the last read
+word. When RET falls, SLEEP falls and the header restores VCELL, and the
+first access may start at the first rising edge of CLK that comes one full
+cycle or more after RET fell. KEEP[3:0] is static and is read only while
+the header is off.
+
+12.2 Keeper codes
+-----------------
+
+The settled VCELL and the current that the supply block draws at each code
+are listed below for tt, 1.8 V, 125 C (``python3 -m bazlow.retention table
+--corner tt`` on commit efc28de). The normal standby of the array at the
+same point is 33.66 nA. Every value moved by less than 0.01 mV over a decade
+of gmin.
+
+=====  =========  ============  =================
+Code   VCELL      Current       Over standby
+=====  =========  ============  =================
+0000   269.2 mV   16.22 nA      0.482
+0001   303.6 mV   16.51 nA      0.491
+0010   337.1 mV   16.79 nA      0.499
+0011   369.7 mV   17.06 nA      0.507
+0100   401.2 mV   17.31 nA      0.514
+0101   431.7 mV   17.56 nA      0.522
+0110   461.2 mV   17.81 nA      0.529
+0111   489.7 mV   18.05 nA      0.536
+1000   517.3 mV   18.28 nA      0.543
+1001   544.1 mV   18.50 nA      0.550
+1010   569.9 mV   18.72 nA      0.556
+1011   595.0 mV   18.94 nA      0.563
+1100   619.4 mV   19.15 nA      0.569
+1101   643.1 mV   19.36 nA      0.575
+1110   666.1 mV   19.56 nA      0.581
+1111   688.4 mV   19.77 nA      0.587
+=====  =========  ============  =================
+
+The default code is 0001, one step above the weakest, which holds the data
+with 54.6 mV of hold SNM at tt, 125 C while 0001 saves the most among the
+codes that keep a step of margin there.
+
+12.3 Results
+------------
+
+The retention bench (``bazlow/retention.py``) solves one c3 column and one
+c1 column in retention, each standing for the columns of its configuration
+on the cell map, with the controller, the supply block and the periphery
+on VDD, and the checkerboard held by guards that carry no current at the
+operating point. VCELL is read at gmin and abstol 1e-18 and again at
+1e-17, and the hold SNM is the butterfly with the wordline low of 30
+mismatch instances of c1 and c3 at the settled VCELL, with the bitlines at
+VCELL. The wake time runs from RET falling, through the controller's latch
+and the SLEEP buffer, to VCELL within 10 mV of VDD. The figures below come
+from the CI run of commit efc28de (tag schematic). The hold is the least of
+c1 and c3 at codes 0001 and 0000, and "none" marks a point where no
+operating point converged.
+
+======  ======  ==========  ==========  =========  ========  =======  ========
+Corner  Temp    VCELL 0001  VCELL 0000  gmin       Hold      Wake     Over
+                                        decade     (mV)      (ns)     standby
+======  ======  ==========  ==========  =========  ========  =======  ========
+tt      125 C   303.6 mV    269.2 mV    0.00 mV    54.6      1.417    0.491
+ss      125 C   46.0 mV     44.3 mV     0.00 mV    0.0       2.231
+ff      125 C   798.7 mV    774.9 mV    0.00 mV    272.6     1.239    0.429
+sf      125 C   17.4 mV     17.1 mV     0.00 mV    0.0       2.063
+fs      125 C   1591.3 mV   1589.6 mV   0.00 mV    606.2     0.780    0.961
+tt      -40 C   none        none        none       none      none     none
+ss      -40 C   none        none        none       none      none     none
+ff      -40 C   681.0 mV    680.3 mV    0.41 mV    192.5     1.329    0.008
+sf      -40 C   333.9 mV    333.9 mV    0.32 mV    0.0       2.052    0.017
+fs      -40 C   1133.5 mV   1133.0 mV   3.50 mV    462.8     1.214    0.011
+======  ======  ==========  ==========  =========  ========  =======  ========
+
+The saving (retention_leakage, at most 0.5 at tt, 1.8 V, 125 C) and the
+wake (at most 10 ns) are met wherever an operating point was found. The
+hold (at least 50 mV) is missed at ss and sf at 125 C and at sf at -40 C,
+where the keeper's pfet units leak too little against the cells' leakage
+and VCELL falls below the cells' retention voltage, so the default code
+loses data there. At 125 C the cells need about 249 mV at tt, 250 mV at ss,
+266 mV at ff, 380 mV at sf and 336 mV at fs for 50 mV of hold, and no
+single code of a leakage keeper met both the saving and the hold in the
+keepers that were tried (Bazlow design failures, section 34). The macro
+bench enters and leaves retention between writing and reading the
+checkerboard at every corner (retention_pattern, 0 bits), but VCELL hardly
+falls during its retention of three periods, so it judges the entry, the blocking
+of accesses and the wake, not the hold at the settled VCELL.
+
+The Python model gives the retention current as the keeper's current at
+VCELL = 0.3 V, header off, capped at the array's standby (``make
+model-report``). At tt, 1.8 V, 125 C it gives 16.55 nA against a standby of
+31.44 nA, a ratio of 0.526 against 0.491 from the bench.
+
 13. Planted faults
 ==================
 
@@ -572,9 +705,10 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run``
 applies to a copy of the project, rebuilding what the patch touches. It then
 runs only the check or row that should catch the fault, at every corner of
 that row, and the fault is caught only if that check fails. The faults are
-listed below with the figure that each patched copy gave, from the CI run
-of commit b6b0ad2 where it is caught and from a leak bench run on a patched
-copy where it is not.
+listed below with the figure that each patched copy gave in the CI run of
+commit efc28de, except for c0_pulldown_standard_vt, whose ratio comes from a
+leak bench run on a patched copy. A fault on a row that fails without it
+cannot be caught, so keeper_without_always_on_leg is listed as open.
 
 ========================  ==========================================  =====================  =======================
 Fault                     Slip                                        Caught by              Figure with the fault
@@ -588,11 +722,16 @@ c1_pullup_minimum_length  the c1 pull-up drawn at L 0.15 um in place  leakage (e
 c0_pulldown_standard_vt   the pull-down of the all-lvt reference      not caught             ratio 0.608 (at most
                           cell c0 given the standard-Vt model                                0.85); listed in
                                                                                              ``signoff/pending``
-sae_on_write              SAE gated by the access enable in place of  logic_bench (gate      218 failures (at most
+sae_on_write              SAE gated by the access enable in place of  logic_bench (gate      185 failures (at most
                           the read decode, so it also fires on        level)                 0)
                           writes
 lvtn_wrong_device         the lvtn implant drawn over a standard-Vt   LVS of the drawn       LVS fails
                           pull-down of the drawn column               column
+keeper_without_always\_   the keeper's always-on leg left out         not caught             VCELL 18.8 mV and hold
+on_leg                                                                                       0 mV at tt, 125 C
+                                                                                             (54.6 mV without it);
+                                                                                             listed in
+                                                                                             ``signoff/pending``
 ========================  ==========================================  =====================  =======================
 
 14. Not run
@@ -635,5 +774,15 @@ The following were not run, or are not met.
   crossings).
 - A stop that tracks the wordline (a replica row) and a strap at group ends
   were not built (Bazlow wordline).
-- The retention mode, in which the array supply is lowered through a
-  keeper, is not built.
+- In retention the default keeper code loses data at ss and sf, 125 C and
+  at sf, -40 C, and no retention operating point converged at tt and ss,
+  -40 C, so retention_hold and retention_wake stand in
+  ``signoff/pending`` (section 12.3). The keeper fault is listed there as
+  well, because retention_hold fails without it.
+- The cell ground is not raised in retention, so the saving stops near
+  half of the standby. The VCELL grid is not extracted, and the retention
+  bench takes its capacitance from an estimate of 0.5 fF a cell and 20 fF
+  of route.
+- The macro bench's retention lasts three periods, too short for VCELL to settle,
+  so the pattern through retention at the settled VCELL is judged only by
+  the hold SNM of the retention bench.

@@ -338,9 +338,9 @@ retention mode and are closed by it, with the rows that it misses listed in
        over that decade, and fails where it is 10 mV or more or where no
        operating point converges. A point that fails at abstol 1e-18 is
        rerun at abstol 1e-16 and reltol 1e-2, directly and along a
-       temperature sweep, and the bench prints the setting it needed. At
-       ss and sf, -40 C no point converged, and those rows fail and stand
-       in ``signoff/pending``.
+       temperature sweep, and the bench prints the setting it needed. In
+       the CI run of commit efc28de no point converged at tt and ss,
+       -40 C, and those rows fail and stand in ``signoff/pending``.
      - retention_hold and retention_wake at -40 C in the CI run of commit
        efc28de, and the model's standby tables.
    * - R21

@@ -587,8 +587,9 @@ pfet units L 0.18, 23 always on         code 0000 gave 334.2 mV and ratio 0.498 
                                         125 C
 pfet units L 0.18, 21 always on, and    ratio 0.489 to 0.491 and hold 50.8 to 54.6 mV at
 22 with the drawn header, code 0001     tt, 125 C; VCELL 46 mV at ss and 17 mV at sf,
-                                        125 C, hold 0 mV; no operating point at ss and sf,
-                                        -40 C
+                                        125 C, and 334 mV at sf, -40 C, hold 0 mV; no
+                                        operating point at tt and ss, -40 C in the CI run
+                                        of commit efc28de (at ss and sf in earlier runs)
 nfet_01v8_lvt units W 1 L 0.15 (gate    VCELL 82 mV at tt, 125 C, with the guards of the
 and source on VCELL), 64 always on      bench conducting
 nfet_01v8_lvt units W 3, 35 always on   ratio 0.522 and hold 33 mV at tt, 125 C; VCELL

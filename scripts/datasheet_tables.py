@@ -28,6 +28,8 @@ TAGS = {
     "snm":    "schematic",
     "logic":  "gate level",
     "flow":   "routed",
+    "retention": "schematic",
+    "supply": "extracted",
 }
 DESCRIPTION = HEADS.index("Description")
 WRAP = 40
@@ -46,6 +48,7 @@ class TableError(ValueError):
 
 def read_limits(paths):
     specs = {}
+    known_corners, known_typical = [], []
     for path in map(Path, paths):
         if not path.is_file():
             raise TableError("no limits file %s" % path)
@@ -56,6 +59,10 @@ def read_limits(paths):
         corners = [corner.get("name") for corner in limits.get("corner", [])]
         typical = [corner.get("name") for corner in limits.get("corner", [])
                    if corner.get("process") == "tt"][:1]
+        # A configuration that adds rows to an included limits file takes its corners
+        if not corners:
+            corners, typical = known_corners, known_typical
+        known_corners, known_typical = corners, typical
         for entry in limits.get("spec", []):
             name = entry.get("name")
             if not name:
