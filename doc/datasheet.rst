@@ -190,8 +190,11 @@ stretch (section 13).
 Every row of the specification, with its limit and its figure at each
 corner, is listed below. The table is written by
 ``scripts/datasheet_tables.py`` from the figures of the CI run of commit
-b6b0ad2, and the last column gives each row's tag. Every row is met, and the
-stretch of fast_access is missed at ss.
+efc28de, and the last column gives each row's tag. Every row of the
+specification is met, and the stretch of fast_access is missed at ss. The
+project's own retention rows follow. signoff writes no figure for a row of
+which one run gave no value, so retention_hold and retention_wake show "not
+run" there, and their figures are given in section 12.3.
 
 .. include:: datasheet_results.rst
 

@@ -84,10 +84,12 @@ The macro ports are listed below (subcircuit `bazlow` in `netlist/bazlow.sp`).
 The datasheet, `doc/datasheet.rst`, gives every row of the specification
 at each corner, the timing, the standby current at every corner at 125 C and
 25 C, active power, read SNM and sense margin, the cell map, the drawn
-column, the model and the planted faults. The table below gives the worst
-figure of each row over its corners in the CI run of commit b6b0ad2 ("Run
-one bench a core, at most three, and bring the datasheet's standby tables,
-plots, layout picture and open items to the poly wordline"), with the same
+column, the model, retention and the planted faults. The table below gives
+the worst figure of each row over its corners in the CI run of commit
+efc28de ("Size the keeper's always-on leg for the drawn header's drain
+junction, give the header its drawn junction areas, set the drawn supply's
+VCELL bounds, and list the retention hold and wake rows that the default
+code misses"), with the same
 tags as the datasheet: *extracted* rows simulate the drawn column's
 extraction (capacitance only) in every column of the array, with the
 controller and decoder as schematics; *schematic* rows the hand-written
@@ -98,15 +100,15 @@ cells; *model* rows the Python model against an extracted transistor read;
 |---|---|---|---|
 | macro_typical, pattern errors, fast mode, tt | 0 bits | 0 | extracted |
 | fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
-| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 3.752 ns at ss (1.728 ns at ff), stretch missed at ss | extracted |
+| fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 3.754 ns at ss (1.723 ns at ff), stretch missed at ss | extracted |
 | low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.573 mW | extracted |
+| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.571 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
 | snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
-| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 26.1 at fs | extracted |
-| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 71.1 at fs | extracted |
+| sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 33.8 at fs | extracted |
+| sense_low, split at SAE over offset sigma, 2 samples | at least 6 | 72.2 at ff | extracted |
 | leakage, hybrid over all-lvt, tt, 1.8 V, 125 C | at most 0.85 (stretch 0.70) | 0.246 | extracted |
-| model_access_fast, model against transistor read access | at most 15 % | 2.40 % at ff | model |
+| model_access_fast, model against transistor read access | at most 15 % | 2.41 % at ff | model |
 | model_access_low, model against transistor read access, 1.35 V | at most 15 % | 0.97 % at fs | model |
 | column_pattern, drawn column alone, 1.35 V, every corner | 0 bits | 0 | extracted |
 | logic_bench, controller bench failures | 0 | 0 | gate level |
@@ -114,22 +116,30 @@ cells; *model* rows the Python model against an extracted transistor read;
 | flow_routing, route violations in the stock flow | 0 | 0 | routed |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.358 ns at slow | routed |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns at fast | routed |
+| retention_leakage, retention over standby, tt, 1.8 V, 125 C (own row) | at most 0.5 | 0.491 | schematic |
+| retention_hold, hold SNM at the settled VCELL, -40 and 125 C (own row) | at least 50 mV | 0 mV at ss and sf, 125 C and sf, -40 C; no operating point at tt and ss, -40 C; missed | schematic |
+| retention_wake, RET falling to VCELL within 10 mV (own row) | at most 10 ns | 2.23 ns at ss, 125 C; not measured at tt and ss, -40 C | schematic |
+| retention_pattern, checkerboard through retention (own row) | 0 bits | 0 | extracted |
+| retention_vcell, drawn supply block, tt, 1.8 V, 125 C (own row) | 265 to 345 mV | 297.9 mV | extracted |
 
 Standby at tt, 1.8 V, 125 C is 33.6 nA for the hybrid array, 136.4 nA for
-the all-lvt array and 23.6 nA for the periphery (leak bench, extracted).
+the all-lvt array and 24.1 nA for the periphery (leak bench, extracted).
 The wordline is the bit cell's poly, with a clamp at its far end, and `make
 assign` gives columns 0 to 12 configuration c3 and columns 13 to 15
 configuration c1; the drawn column is column 12 (Bazlow wordline, Bazlow
 drawn column). `signoff run signoff/column.toml` passes DRC, LVS,
-extraction and column_pattern. Four of the five planted faults are caught;
-the c0 reference slip no longer moves the standby ratio past its limit on
-this map and stands in `signoff/pending`, so `signoff run
-signoff/bazlow.toml` ends SIGNOFF OPEN with every row met. The fast-mode
-access at ss misses the 3 ns stretch, and active power misses the 0.54 mW
-aim of the design review (Bazlow design review, cases R13 and R16). The CI
-run took 181.6 minutes of user CPU and 93.7 minutes of wall time pinned to
-two cores of this machine, over the budget of 150 minutes of CPU (Bazlow
-CPU time). What was not run is listed in the datasheet, section 14.
+extraction and column_pattern, and `signoff run signoff/supply.toml` passes
+DRC, LVS and retention_vcell for the drawn header and keeper. Every row of
+the specification is met. In retention the default keeper code saves half of
+the array's standby at tt, 125 C, but loses data at ss and sf, 125 C and sf,
+-40 C, and no retention operating point converged at tt and ss, -40 C
+(datasheet, section 12). Those two rows, the keeper fault (whose row fails
+without it, so it cannot be caught) and the c0 reference slip stand in
+`signoff/pending`, so `signoff run signoff/bazlow.toml` ends SIGNOFF OPEN.
+The fast-mode access at ss misses the 3 ns stretch, and active power misses
+the 0.54 mW aim of the design review (Bazlow design review, cases R13 and
+R16). CPU time is given in the Bazlow CPU time document. What was not run is
+listed in the datasheet, section 14.
 
 ## 4. Use
 
