@@ -777,6 +777,13 @@ The following were not run, or are not met.
   crossings).
 - A stop that tracks the wordline (a replica row) and a strap at group ends
   were not built (Bazlow wordline).
+- The tables of sections 4 and 6 to 11 give the CI run of commit b6b0ad2,
+  on the design before the array header, the keeper and the hvt restore
+  header of the write driver, and were not rebuilt from a later run. In the
+  CI run of commit efc28de the worst fast-mode access moved from 3.752 ns
+  to 3.754 ns (ss), active power from 0.573 mW to 0.571 mW, the least sense
+  margin in fast mode from 26.1 to 33.8 (fs) and the periphery's standby at
+  tt, 125 C from 23.65 nA to 24.10 nA (section 5).
 - In retention the default keeper code loses data at ss and sf, 125 C and
   at sf, -40 C, and no retention operating point converged at tt and ss,
   -40 C, so retention_hold and retention_wake stand in
