@@ -531,14 +531,12 @@ RETENTION_VCELL = 0.3
 
 
 def keeper_deck(setting, temp, options, code=netlist.DEFAULT_KEEP):
-    bits = format(code, "04b")
     lines = ["Bazlow model keeper current, %g C" % temp, header_text(setting, temp=temp),
              ".include %s" % Path(setting.cells).resolve(), "",
              "vdd    vdd    0 {vdd}",
              "vsleep sleep  0 {vdd}",
              "vcell  vcell  0 %g" % RETENTION_VCELL]
-    lines += ["vkeep%d keep%d 0 %s" % (bit, bit, "{vdd}" if bits[3 - bit] == "1" else "0")
-              for bit in range(4)]
+    lines += netlist.keeper_sources(code)
     lines.append("xsupply sleep keep0 keep1 keep2 keep3 vcell vdd 0 vcell_supply")
     control = [".control", "set num_threads=1"]
     for index, option in enumerate(options):

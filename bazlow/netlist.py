@@ -52,6 +52,12 @@ def keep_bits(code=None):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def keeper_sources(code=None):
+    """Ideal sources of KEEP0 to KEEP3 on nodes keep0 to keep3 at a code."""
+    return ["vkeep%d keep%d 0 %s" % (bit, bit, "{vdd}" if level else "0")
+            for bit, level in enumerate(keep_bits(code))]
+
+
 # ------------------------------------------------------------------------------
 # Cell map
 # ------------------------------------------------------------------------------

@@ -267,18 +267,12 @@ def latch_nodes():
     return [("q_%s" % config, 0) for config, _ in ARRAY]
 
 
-def keeper_sources(code):
-    bits = code_bits(code)
-    return ["vkeep%d keep%d 0 %s" % (bit, bit, "{vdd}" if bits[3 - bit] == "1" else "0")
-            for bit in range(4)]
-
-
 def supply_lines(code, sleep):
     return [
         "vdd    vdd    0 {vdd}",
         "vblock block  0 {vdd}",
         "vsleep sleep  0 %s" % ("{vdd}" if sleep else "0"),
-    ] + keeper_sources(code) + [
+    ] + netlist.keeper_sources(code_bits(code)) + [
         "xsupply sleep keep0 keep1 keep2 keep3 vcell block 0 vcell_supply",
     ]
 
@@ -315,11 +309,10 @@ def op_deck(models, includes, vdd, runs, setting=SETTINGS[0]):
 
     lines += ["", ".control", "set num_threads=1"]
     for code, gmin, sleep in runs:
-        bits = code_bits(code)
         option = "option gmin=%g abstol=%g" % (gmin, gmin if abstol is None else abstol)
         lines.append(option + ("" if reltol is None else " reltol=%g" % reltol))
-        lines += ["alter vkeep%d dc=%g" % (bit, vdd if bits[3 - bit] == "1" else 0)
-                  for bit in range(4)]
+        lines += ["alter vkeep%d dc=%g" % (bit, vdd if level else 0)
+                  for bit, level in enumerate(netlist.keep_bits(code_bits(code)))]
         lines.append("alter vsleep dc=%g" % (vdd if sleep else 0))
         lines.append("op" if step is None else "dc temp %s" % temperature_sweep(step))
         label = tag(code, gmin) if sleep else "standby"
@@ -464,7 +457,7 @@ def wake_deck(models, includes, vdd, code, point):
     lines = [
         "Bazlow wake from retention",
         models,
-    ] + includes + [columns()] + supply_lines(code, True)[:2] + keeper_sources(code) + [
+    ] + includes + [columns()] + supply_lines(code, True)[:2] + netlist.keeper_sources(code_bits(code)) + [
         "xsupply sleep keep0 keep1 keep2 keep3 vcell block 0 vcell_supply",
     ] + array_lines() + [
         "",
