@@ -20,7 +20,9 @@ selects fast mode (100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz,
 and the controller, and no column multiplexer, so each access moves one
 whole word. The cells and the bitline precharge take the array supply VCELL
 through an hvt header, and in retention a programmable keeper alone feeds
-VCELL, which then settles far below VDD while the cells hold their data.
+VCELL, which then settles far below VDD. At the default keeper code the
+cells hold their data there at tt, ff and fs, 125 C, and lose it at ss and
+sf, 125 C and at sf, -40 C (section 12.3).
 
 .. code-block:: text
 
@@ -147,7 +149,9 @@ cycle starts at a rising edge of CLK with a 50 % duty cycle and 0.1 ns
 edges. A, D, CE and WE change once a cycle, a hold time after the rising
 edge, so that they are set up for the next edge. The macro bench runs the
 pattern with the times below, and the self-checking controller bench
-changes every input one hold time after the rising edge.
+changes every input one hold time after the rising edge. The macro bench
+drives each input through a sky130_fd_sc_hd__buf_2 and loads each Q with one
+sky130_fd_sc_hd__buf_1 input and no wire.
 
 ====================================  ===========  =============  ==========
 Timing                                Fast mode    Low-voltage    Tag
@@ -293,7 +297,10 @@ alternating stretch of the macro bench's pattern, a write and a read in
 turn, where every access moves all sixteen bits, at 100 MHz in fast mode
 and 25 MHz in low-voltage mode. The figures come from the macro bench of
 the CI run of commit b6b0ad2 (tag extracted). The row active_power limits
-the figure at tt, 1.8 V, 100 MHz to at most 0.6 mW.
+the figure at tt, 1.8 V, 100 MHz to at most 0.6 mW. The figures hold for
+the Q load of the macro bench, one sky130_fd_sc_hd__buf_1 input and no wire
+on each Q (section 4). The output latches charge the Q load from VDD on
+every read that changes Q, so a heavier load adds its own switching power.
 
 ======  ===================  =====================
 Corner  Fast mode, 100 MHz,  Low-voltage mode,
@@ -572,11 +579,14 @@ compared with the macro bench, and the cause of that gap was not analysed.
 =============
 
 In retention the array supply VCELL is lowered while the clock is stopped
-low, and the cells hold their data at the level where the keeper's current
-equals the array's leakage. The cells and the bitline precharge both take
-VCELL, so the precharged bitlines follow it down and the access devices see
-no bitline at VDD. The supply block (``cells/vcell_supply.sp``) holds the
-header and the keeper, which are listed below.
+low, and settles where the keeper's current equals the array's leakage. At
+the default code the cells hold their data there at tt, ff and fs, 125 C and
+at ff and fs, -40 C, and lose it at ss and sf, 125 C and at sf, -40 C. The
+retention bench found no operating point at tt and ss, -40 C (section 12.3).
+The cells and the bitline precharge both take VCELL, so the precharged
+bitlines follow it down and the access devices see no bitline at VDD. The
+supply block (``cells/vcell_supply.sp``) holds the header and the keeper,
+which are listed below.
 
 ==============  ========================================================
 Device          Description

@@ -7,8 +7,10 @@ four threshold configurations in one footprint, and a search (`make assign`)
 gives each cell the configuration with the least standby leakage whose read
 delay, read SNM and write margin still hold. A mode pin selects fast mode
 (100 MHz, 1.62 to 1.98 V) or low-voltage mode (25 MHz, 1.35 to 1.65 V). In
-retention the array supply is lowered through a programmable keeper while
-the macro holds its data.
+retention the array supply is lowered through a programmable keeper. At
+the default keeper code the cells hold their data there at tt, ff and fs,
+125 C, and lose it at ss and sf, 125 C and at sf, -40 C (datasheet, section
+12.3).
 
 ## 1. Block diagram
 
@@ -102,7 +104,7 @@ cells; *model* rows the Python model against an extracted transistor read;
 | fast_pattern, pattern errors, every corner | 0 bits | 0 | extracted |
 | fast_access, read access from CLK, every corner | at most 5 ns (stretch 3) | 3.754 ns at ss (1.723 ns at ff), stretch missed at ss | extracted |
 | low_pattern, 1.35 V, every corner | 0 bits | 0 | extracted |
-| active_power, tt, 1.8 V, 100 MHz | at most 0.6 mW | 0.571 mW | extracted |
+| active_power, tt, 1.8 V, 100 MHz, each Q loaded by one sky130_fd_sc_hd__buf_1 input and no wire | at most 0.6 mW | 0.571 mW | extracted |
 | snm_1v62, read SNM, mean minus 3 sigma of 30 samples | at least 100 mV | 230.0 mV at sf | schematic |
 | snm_1v35, read SNM, mean minus 3 sigma of 30 samples | at least 70 mV | 181.4 mV at sf | schematic |
 | sense_fast, split at SAE over offset sigma, 2 samples | at least 6 | 33.8 at fs | extracted |
