@@ -9,53 +9,54 @@ Bazlow CPU time
 1. Continuous integration
 =========================
 
-The times below come from the CI run of commit cf3bc79 ("List the keeper
-fault as open while retention_hold fails without it"), run as ``taskset -c
-0,1 /usr/bin/time -v bash .ci/run`` in a clean clone with an empty home
-folder, on a machine whose ``lscpu`` gives the model name AMD EPYC and 8
-cores, one thread a core, with the run pinned to two of them. Every ngspice
-run uses one thread, the hs compatibility mode and KLU (the sparse solver in
-the retention bench's operating points), and signoff and ``make assign`` ran
-one deck a core, two at once (JOBS in the Makefile). The time of a run is
-the span between its command file and its last file in signoff's run
-folder, which on two cores with two runs at once is close to its CPU time.
+The times below come from the CI run of commit 915ac2a ("Name the Q load
+of the active-power figure and state the retention hold with its corners"),
+run as ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` in a clean clone
+with an empty home folder, on a machine whose ``lscpu`` gives the model name
+AMD EPYC and 8 cores, one thread a core, with the run pinned to two of them.
+Every ngspice run uses one thread, the hs compatibility mode and KLU (the
+sparse solver in the retention bench's operating points), and signoff and
+``make assign`` ran one deck a core, two at once (JOBS in the Makefile). The
+time of a run is the span between its command file and its last file in
+signoff's run folder, which on two cores with two runs at once is close to
+its CPU time.
 
 The table lists each bench.
 
 =========================  ======  ==================  ==============
 Bench                      Runs    Each                Total
 =========================  ======  ==================  ==============
-assignment search          1       376 s               6.3 min
-macro, fast mode           5       613 to 718 s        56.7 min
-macro, low mode, 1.35 V    5       590 to 790 s        55.6 min
-sense                      20      26 to 42 s          10.9 min
-model                      10      32 to 38 s          5.7 min
-retention                  10      12 to 46 s          4.3 min
-snm                        300     about 1 s           2.7 min
-flow (controller)          1       39 s                0.7 min
-leak                       1       27 s                0.5 min
+assignment search          1       404 s               6.7 min
+macro, fast mode           5       737 to 1035 s       73.2 min
+macro, low mode, 1.35 V    5       763 to 972 s        70.6 min
+sense                      20      37 to 59 s          15.6 min
+model                      10      48 to 59 s          9.0 min
+retention                  10      21 to 57 s          6.1 min
+snm                        300     about 1 s           3.5 min
+flow (controller)          1       45 s                0.8 min
+leak                       1       36 s                0.6 min
 logic (controller)         1       2 s                 0.0 min
-faults, bazlow             5       2 s to 4.1 min      6.6 min
-column (drawn column)      5       15 to 17 s          1.3 min
-faults, column             1       2 s                 0.0 min
-supply (drawn supply)      1       2 s                 0.0 min
+faults, bazlow             5       6 s to 6.0 min      9.8 min
+column (drawn column)      5       19 to 24 s          1.8 min
+faults, column             1       3 s                 0.1 min
+supply (drawn supply)      1       3 s                 0.1 min
 =========================  ======  ==================  ==============
 
-The whole run took 81.5 minutes of wall time on the two cores, 154.3
-minutes of user CPU time and 3.1 minutes of system time, and ended with rc
-0. The longest run, a low-mode macro run, took 790 s, within the limit of
-20 minutes. The CI run of commit efc28de, on the same design, took 165.1
-minutes of user CPU and 87.9 minutes of wall time, with runs up to 772 s,
-so the same CI varies by about 7 % on this machine.
+The whole run took 106.0 minutes of wall time on the two cores, 200.4
+minutes of user CPU time and 4.0 minutes of system time, and ended with rc
+0. The longest run, the fast-mode macro run at sf, took 1035 s, within the
+limit of 20 minutes. Its circuits and macro decks equal those of the CI
+run of commit cf3bc79, where the retention bench and the model's keeper
+deck wrote their keeper sources without the shared helper. That run took
+154.3 minutes of user CPU and 81.5 minutes of wall time, with macro runs of
+590 to 790 s, so the same CI varied by 30 % between these two runs on
+machines of this kind.
 
-The run misses the budget of 150 minutes of user CPU by 4.3 minutes, and
-the macro's ten runs alone took 112.3 minutes against their share of 100.
-The macro runs took less time than in the CI run of commit b6b0ad2 (769 to
-953 s), with the hvt restore header of the write driver and the array
-header in place, and the retention interval added 139 to 144 time points a
-run. The retention bench took 4.3 minutes against its share of 5, and its
-cold operating points take the longest (up to 46 s), because each that
-fails at abstol 1e-18 is rerun with looser settings.
+The run misses the budget of 150 minutes of user CPU by 50.4 minutes, and
+the macro's ten runs alone took 143.8 minutes against their share of 100.
+The retention bench took 6.1 minutes against its share of 5, and its cold
+operating points take the longest (up to 57 s), because each that fails at
+abstol 1e-18 is rerun with looser settings.
 
 2. Budget by bench
 ==================
@@ -68,14 +69,14 @@ and unit tests are the rest of the user CPU time.
 Part                                   Budget      This run (minutes
                                        (CPU-min)   of run time)
 =====================================  ==========  ==================
-make assign, synthesis, unit tests     15          6.3 (search only)
-macro, both modes, 5 corners           100         112.3
-sense, 20 runs                         12          10.9
-snm, leak, column, logic, flow         12          5.2
-model                                  6           5.7
-faults                                 (none)      6.7
-retention and drawn supply             5           4.3
-Total (user CPU of the whole run)      150         154.3
+make assign, synthesis, unit tests     15          6.7 (search only)
+macro, both modes, 5 corners           100         143.8
+sense, 20 runs                         12          15.6
+snm, leak, column, logic, flow         12          6.7
+model                                  6           9.0
+faults                                 (none)      9.9
+retention and drawn supply             5           6.2
+Total (user CPU of the whole run)      150         200.4
 =====================================  ==========  ==================
 
 3. Settings tried
@@ -104,8 +105,8 @@ core, at most three.
 4. Assignment search
 ====================
 
-``make assign`` ran in 376 s of wall time on the two cores in the CI run of
-commit cf3bc79.
+``make assign`` ran in 404 s of wall time on the two cores in the CI run of
+commit 915ac2a.
 Its delay decks read a 2.4 ns (fast mode) and 4.8 ns (low mode) wordline
 window, long enough for the far cells of the poly wordline, against 0.8 ns
 and 1.6 ns on the strapped line.
