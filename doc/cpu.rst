@@ -49,14 +49,13 @@ limit of 20 minutes. Its circuits and macro decks equal those of the CI
 run of commit cf3bc79, where the retention bench and the model's keeper
 deck wrote their keeper sources without the shared helper. That run took
 154.3 minutes of user CPU and 81.5 minutes of wall time, with macro runs of
-590 to 790 s, so the same CI varied by 30 % between these two runs on
-machines of this kind.
+590 to 790 s, so the user CPU time of the same CI varied by 30 % between
+these two runs.
 
 The run misses the budget of 150 minutes of user CPU by 50.4 minutes, and
 the macro's ten runs alone took 143.8 minutes against their share of 100.
-The retention bench took 6.1 minutes against its share of 5, and its cold
-operating points take the longest (up to 57 s), because each that fails at
-abstol 1e-18 is rerun with looser settings.
+The sense, model and retention benches also took more than their shares
+(15.6, 9.0 and 6.1 minutes against 12, 6 and 5).
 
 2. Budget by bench
 ==================

@@ -298,9 +298,9 @@ turn, where every access moves all sixteen bits, at 100 MHz in fast mode
 and 25 MHz in low-voltage mode. The figures come from the macro bench of
 the CI run of commit b6b0ad2 (tag extracted). The row active_power limits
 the figure at tt, 1.8 V, 100 MHz to at most 0.6 mW. The figures hold for
-the Q load of the macro bench, one sky130_fd_sc_hd__buf_1 input and no wire
-on each Q (section 4). The output latches charge the Q load from VDD on
-every read that changes Q, so a heavier load adds its own switching power.
+the macro bench's Q load (section 4). The output latches charge the Q load
+from VDD on every read that changes Q, so a heavier load adds its own
+switching power.
 
 ======  ===================  =====================
 Corner  Fast mode, 100 MHz,  Low-voltage mode,
